@@ -4,9 +4,10 @@ bertrim calibrate -- whole circuit, start-up calibration with the logic
 * ============================================================================
 .include fixture.spice
 
-* timing: release at twice the start-up time, then 132 cycles of search
+* timing: release at twice the start-up time (0.9 us at worst), then 132
+* cycles of search
 .param ramp=1 tramp=1u
-.param trelease=4u tsettle={trelease+14u} tstep={trelease+15u} tstop={trelease+16.5u}
+.param trelease=2u tsettle={trelease+14u} tstep={trelease+15u} tstop={trelease+16.5u}
 
 * Runs without mismatch have almost no offset of their own, so a search that
 * did nothing would pass. INP is moved about 40 LSB at tt instead, which needs

@@ -108,19 +108,7 @@ while n < 10
     end
   end
 
-  let magnitude = abs(code)
-  let i = 0
-  while i < 6
-    let level = dv * (floor(magnitude / 2^i) % 2)
-    let level_bar = dv - level
-    alter vtrim$&i  dc = $&level
-    alter vtrimb$&i dc = $&level_bar
-    let i = i + 1
-  end
-  let level = dv * (code gt 0)
-  let level_bar = dv - level
-  alter vsign  dc = $&level
-  alter vsignb dc = $&level_bar
+  source $ROOT/benches/set_code.ngs
 
   op
   strcmp stale "$curplot" "const"
@@ -188,19 +176,7 @@ else
   let code = k + 1
 end
 
-let magnitude = abs(code)
-let i = 0
-while i < 6
-  let level = dv * (floor(magnitude / 2^i) % 2)
-  let level_bar = dv - level
-  alter vtrim$&i  dc = $&level
-  alter vtrimb$&i dc = $&level_bar
-  let i = i + 1
-end
-let level = dv * (code gt 0)
-let level_bar = dv - level
-alter vsign  dc = $&level
-alter vsignb dc = $&level_bar
+source $ROOT/benches/set_code.ngs
 op
 strcmp stale "$curplot" "const"
 if $stale = 0
@@ -223,19 +199,7 @@ end
 * ---------------------------------------------------------------- null on INP at code k
 * The INP offset that brings OUT to VCM in reset mode, by two secant steps.
 let code = k
-let magnitude = abs(code)
-let i = 0
-while i < 6
-  let level = dv * (floor(magnitude / 2^i) % 2)
-  let level_bar = dv - level
-  alter vtrim$&i  dc = $&level
-  alter vtrimb$&i dc = $&level_bar
-  let i = i + 1
-end
-let level = dv * (code gt 0)
-let level_bar = dv - level
-alter vsign  dc = $&level
-alter vsignb dc = $&level_bar
+source $ROOT/benches/set_code.ngs
 
 let x0 = 0
 let e0 = offset_k
@@ -281,19 +245,7 @@ let decisions_wrong = 0
 let n = -1
 while n le 1
   let code = k + n
-  let magnitude = abs(code)
-  let i = 0
-  while i < 6
-    let level = dv * (floor(magnitude / 2^i) % 2)
-    let level_bar = dv - level
-    alter vtrim$&i  dc = $&level
-    alter vtrimb$&i dc = $&level_bar
-    let i = i + 1
-  end
-  let level = dv * (code gt 0)
-  let level_bar = dv - level
-  alter vsign  dc = $&level
-  alter vsignb dc = $&level_bar
+  source $ROOT/benches/set_code.ngs
 
   tran 1n 1700n 0 20n
   strcmp stale "$curplot" "const"
@@ -328,19 +280,7 @@ end
 * Bisection over four LSB either side of the null, which resolves the flip to
 * 0.008 LSB and still gives a figure for a hand-over that misses by a few LSB.
 let code = k
-let magnitude = abs(code)
-let i = 0
-while i < 6
-  let level = dv * (floor(magnitude / 2^i) % 2)
-  let level_bar = dv - level
-  alter vtrim$&i  dc = $&level
-  alter vtrimb$&i dc = $&level_bar
-  let i = i + 1
-end
-let level = dv * (code gt 0)
-let level_bar = dv - level
-alter vsign  dc = $&level
-alter vsignb dc = $&level_bar
+source $ROOT/benches/set_code.ngs
 
 let x_lo = x_null - 4 * lsb
 let x_hi = x_null + 4 * lsb

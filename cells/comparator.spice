@@ -4,12 +4,12 @@
 .subckt comparator VDD DVDD VSS INP INN CLK OUT
 
 * tail
-XT    TAIL  CLK   VSS   VSS   sg13_hv_nmos  w=4u    l=0.45u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u        ; 1 mV decided within 2.3 ns at every corner
+XT    TAIL  CLK   VSS   VSS   sg13_hv_nmos  w=4u    l=0.45u  as=1.36p ad=1.36p ps=8.68u  pd=8.68u        ; 1 mV decided within 2.4 ns at every corner
 
 * input filters
 * The pair draws its gate charge at the strobe edge from these local capacitors
 * instead of from VCM and OUT. Those two nodes have unequal source impedances,
-* and without the filters the kickback alone moved the threshold by 7 mV at tt.
+* and without the filters the kickback alone moved the threshold by several mV.
 XRFP  INP   GP    VSS         rppd          w=1u    l=38u                                                ; 10 kohm, 5 ns with the filter capacitor
 XRFN  INN   GN    VSS         rppd          w=1u    l=38u
 XCFP  GP    VSS               cap_cmim      w=18u   l=18u                                                ; 0.49 pF

@@ -49,7 +49,9 @@ yet names its row in ``signoff/pending``.
      - Make before break: S_short closes one cycle before S_rst opens. Break
        before make stays when entering reset from a railed OUT.
      - ``handover`` at every corner (project row handover, flip point within
-       0.05 LSB of the closed-loop null).
+       0.05 LSB of the closed-loop null). The row runs without mismatch. One
+       of four tt mismatch seeds run by hand gave 0.051 LSB, which stands in
+       ``signoff/pending``.
    * - DR4
      - A PTAT LSB makes a 3 mV offset trimmed at 27 C move 0.58 mV by 85 C.
      - minor
@@ -90,4 +92,6 @@ yet names its row in ``signoff/pending``.
      - The op-amp's INP is a pin of its own, tied to VCM in use. In runs
        without mismatch the calibrate bench moves it by 13.5 mV (about 37 LSB
        at tt), positive at tt and ff_hot and negative at ss_cold.
-     - Fault ``trim_groups_swapped`` fails function_tt.
+     - Fault ``trim_groups_swapped`` fails function_tt (code 48, 4.10 mV at
+       tt). Before the fix the same patch passed at tt with 0.021 mV on
+       code 0.

@@ -9,4 +9,4 @@ The two samples fail for different reasons. Sample 4 ends on code 1, and its off
 | 4 | 1 | 425 / 235 / -14 | 106 / -139 / -445 | 5.29 |
 | 8 | 3 | 1285 / 1241 / 1108 | 398 / 190 / -116 | 5.27 |
 
-No fix has been applied yet. The trim share of the drift is expected to go with the CTAT weight in the DAC reference, which holds the LSB flat (bertrim architecture, section 2). The untrimmed share belongs to the op-amp's input pair and mirror, and the DAC cannot correct it over temperature. The row is a stretch row and gates nothing.
+No fix has been applied yet. The trim share of the drift is expected to go with the CTAT weight in the DAC reference, which holds the LSB flat over temperature. The untrimmed share belongs to the op-amp's input pair and mirror, and the DAC cannot correct it over temperature. The row is a stretch row and gates nothing.
