@@ -38,7 +38,7 @@ yet names its row in ``signoff/pending``.
        of 14.7 mV against 15 mV.
      - serious
      - A CTAT share in the DAC reference. The first cut runs PTAT only with a
-       larger LSB (0.37 mV at tt), so the range holds at the cost of a larger
+       larger LSB (0.37 mV at tt from the trim bench on the schematic), so the range holds at the cost of a larger
        half-LSB residual at ff_hot.
      - ``trim`` at all three corners (row trim_range, LSB of each sign
        printed).
@@ -93,5 +93,5 @@ yet names its row in ``signoff/pending``.
        without mismatch the calibrate bench moves it by 13.5 mV (about 37 LSB
        at tt), positive at tt and ff_hot and negative at ss_cold.
      - Fault ``trim_groups_swapped`` fails function_tt (code 48, 4.10 mV at
-       tt). Before the fix the same patch passed at tt with 0.021 mV on
-       code 0.
+       tt, schematic, calibrate bench on a patched copy). Before the fix the
+       same patch passed at tt with 0.021 mV on code 0.

@@ -46,13 +46,63 @@ ngspice through d_cosim with Verilator.
 | bertrim | cells/bertrim.spice | Top cell |
 | sar_cal | rtl/sar_cal.sv | Calibration sequence and search |
 
-## 2. Results
+## 2. Pins
 
-RESULTS_TABLE
+The top cell `bertrim` has the pins below. Every logic pin is at dvdd level
+and comes with its complement (TRIMB5 to TRIMB0, SIGNB, HALFB, NORMB, SHORTB,
+RSTB, CMPCLKB), because each passes through its own level shifter.
 
-## 3. Use
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | Analog supply, 3.0 to 3.6 V |
+| DVDD | supply | Logic supply, 1.08 to 1.32 V |
+| VCM | input | Common mode, vdd/2 |
+| INP | input | Op-amp non-inverting input, tied to VCM in use |
+| IN | input | Signal from the mixer |
+| OUT | output | Amplified signal, gain -10 |
+| TRIM5 to TRIM0 | input | Trim magnitude |
+| SIGN | input | Trim sign, high pulls OUT down |
+| HALF | input | Half-unit test cell, used only by the rounding decision |
+| NORM, SHORT, RST | input | Mode switches S_norm, S_short, S_rst |
+| CMPCLK | input | Comparator clock, high to evaluate |
+| CMPOUT | output | Comparator decision at dvdd level, high when OUT was above VCM |
 
-Two commands run the design on a machine that has the tools of section 4.
+## 3. Results
+
+The table below is the spec table of the CI run of `.ci/run` on a clean clone
+of commit a5b32ad (2026-12-19, 8 cores). Every figure comes from the schematic
+with estimated wire loads: no layout is drawn yet and no model is built. The
+worst value over the corners tt, ss_cold and ff_hot is given, and over 8
+fixed-seed mismatch samples at each corner where the row asks for them. The
+verdict of that run was SIGNOFF OPEN, because the rows of the model, the logic
+bench and the logic flow are not built yet (`signoff/pending`).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Offset after calibration, tt (function_tt) | at most 0.4 mV | 0.027 mV | tt | met |
+| Offset after calibration, every corner | at most 0.4 mV | 0.085 mV | ss_cold | met |
+| Offset after calibration, 8 samples per corner | at most 0.4 mV | 0.231 mV | ff_hot sample 7 | met |
+| Offset before trim, 8 samples per corner | reported | 0.24 to 2.21 mV | | stretch |
+| Calibration time | at most 200 cycles | 132.5 cycles | every corner | met |
+| Closed-loop gain from IN | 19.8 to 20.2 dB | 19.97 to 19.98 dB | | met |
+| Closed-loop bandwidth | at least 4 MHz | 5.07 MHz | ss_cold | met |
+| Phase margin, gain-10 loop | at least 55 deg | 84.9 deg | ff_hot | met |
+| Noise at 1 MHz, referred to IN | at most 20 nV/rtHz | 14.6 nV/rtHz | ff_hot | met |
+| Supply current | at most 1.5 mA | 0.471 mA | tt | met |
+| Trim range, smaller sign | at least 15 mV | 18.8 mV | ss_cold | met |
+| Reference start-up | at most 10 us | 0.90 us | ss_cold | met |
+| Offset drift, 8 samples at tt | at most 5 uV/C | 5.42 uV/C | tt sample 4 | missed (stretch) |
+| THD at 1 MHz, 1 Vpp | at most -60 dBc | -64.3 dBc | tt | met (stretch) |
+| Reset follower phase margin (project row) | at least 45 deg | 57.8 deg | ff_hot | met |
+| Comparator flip point against the null (project row) | at most 0.05 LSB | 0.0039 LSB (the bisection's floor) | every corner | met |
+| Model bandwidth, logic bench, reset test, flow slack and routing | | | | not built |
+
+The two planted faults (comparator inputs swapped, the trim DAC's two largest
+groups swapped) both failed function_tt in the same run.
+
+## 4. Use
+
+Two commands run the design on a machine that has the tools of section 5.
 
 ```
 make calibrate     # calibrated whole circuit at tt: offset before and after, code, cycles
@@ -65,7 +115,7 @@ test offset on INP), `offset_mv` (after calibration), `code` and `cycles`.
 `make test` lints and builds the logic, runs `signoff run` on
 `signoff/bertrim.toml` and prints `signoff/pending`.
 
-## 4. Required tools
+## 5. Required tools
 
 | Tool | Use |
 |---|---|
@@ -78,7 +128,7 @@ test offset on INP), `offset_mv` (after calibration), `code` and `cycles`.
 `.ci/run` installs make, g++, perl and Python 3 from the distribution, checks
 that the other tools and the kit are present, and runs `make test`.
 
-## 5. Calibration
+## 6. Calibration
 
 The logic resets to normal mode with code zero, so the amplifier works if
 calibration never runs. After rst_n is released it decides the sign with
@@ -90,7 +140,7 @@ strobing the comparator and 1 with every switch open while the code is
 updated. Calibration ends 132 cycles after the release, with S_norm closed and
 done asserted.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -101,6 +151,12 @@ done asserted.
 | tests/faults/ | Planted faults, each a patch that is a deliberate test bug |
 | doc/ | Design review and design notes |
 
-## 7. Run times
+## 8. Run times
 
-RUN_TIMES
+Measured on this machine (8 cores), with one thread for each ngspice run.
+
+| Run | Wall time |
+|---|---|
+| `.ci/run` on a clean clone, whole | 526 s |
+| One calibrate run at ss_cold (`signoff sim signoff/bertrim.toml calibrate --corner ss_cold --samples 0`) | 127 s |
+| One calibrate run at tt | 58 s |
