@@ -11,7 +11,10 @@ bertrim design review
 
 The plan was reviewed before design work by readers who had no part in it.
 Each finding below is a failing case worked through the plan, the fix that the
-design carries, and the test or run that covers it. A cover that is not built
+design carries, and the test or run that covers it. The figures of the failing
+cases were calculated from the plan, not simulated. The figures in the last
+column come from the schematic, in the runs named there or in the README's
+results. A cover that is not built
 yet names its row in ``signoff/pending``.
 
 .. list-table::

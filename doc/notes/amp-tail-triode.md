@@ -5,3 +5,5 @@ In the first draft the lower tail device XM5 ran with 0.32 V across it against a
 The PBIAS unit was 10/2 um at 20 uA, which puts the PMOS sources well into strong inversion with a large saturation voltage, worst at 125 C. The PCAS replica left only about 0.3 V for the lower devices.
 
 The PBIAS unit was widened to 20/2 um (tail 100/2 um), which brings the saturation voltage to 0.27 V at tt. The PCAS resistor was then set so that the lower device and the cascode share the spare headroom at ss_cold, where VDD minus the tail node is only 0.66 V. The same deck shows 0.11 to 0.12 V above saturation for the lower device at every corner and 0.11 V for the cascode at ss_cold.
+
+Every figure in this note comes from the schematic, with estimated wire loads.

@@ -11,3 +11,5 @@ A netlist .meas is evaluated and printed after the analysis, but its result is
 not left as a vector in the plot that the control section sees. The
 measurements are now `meas` commands inside the control section, after `run`,
 with their windows taken from the deck's parameters through `.csparam`.
+
+Every figure in this note comes from the schematic, with estimated wire loads.

@@ -17,3 +17,5 @@ it ends on code 48 (48 units against the 37 needed) with 4.10 mV left, so
 function_tt fails. A mismatch run is recognised by a non-zero threshold shift
 on the op-amp's input device and keeps INP at VCM, so offset_untrimmed still
 reports the circuit's own offset.
+
+Every figure in this note comes from the schematic, with estimated wire loads.

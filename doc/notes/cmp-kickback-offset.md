@@ -1,6 +1,6 @@
 # Comparator threshold moved by kickback
 
-With the input pair gates tied straight to INP and INN, a threshold search at tt put the comparator's trip point at -7.4 mV when INN came from VCM (500 ohm with 1 pF) and INP from the op-amp output stand-in (200 ohm with 2 pF). The search was 16 bisection steps on the input difference, one strobe per step, with the clock taken through a level shifter. With equal source impedances on both inputs the same search gave zero, so the shift came from the environment and not from the latch.
+With the input pair gates tied straight to INP and INN, a threshold search at tt in a block-level testbench of the comparator schematic (a design deck, not committed) put the comparator's trip point at -7.4 mV when INN came from VCM (500 ohm with 1 pF) and INP from the op-amp output stand-in (200 ohm with 2 pF). The search was 16 bisection steps on the input difference, one strobe per step, with the clock taken through a level shifter. With equal source impedances on both inputs the same search gave zero, so the shift came from the environment and not from the latch.
 
 At the strobe edge the tail node falls by about 1.2 V and the pair draws its channel and gate-source charge from its inputs. The same charge on unequal impedances gives a differential step during the decision. Referred to the op-amp input through the integration gain (2 pi GBW times 1 us, about 380 at 60 MHz), 7.4 mV is about 0.055 LSB, already above the hand-over limit of 0.05 LSB.
 

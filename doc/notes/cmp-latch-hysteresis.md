@@ -1,6 +1,6 @@
 # Comparator decision held by its own SR latch
 
-The first comparator drove a NAND SR latch straight from the StrongARM outputs XA and XB. In a testbench with inputs of +5, -5, +2 and -2 mV against VCM (500 ohm) at tt, every small-step decision came out low, and at ss_cold every one came out high, so the output simply kept the state that the operating point had left in the latch.
+The first comparator drove a NAND SR latch straight from the StrongARM outputs XA and XB. In a block-level testbench of the comparator schematic (a design deck, not committed) with inputs of +5, -5, +2 and -2 mV against VCM (500 ohm) at tt, every small-step decision came out low, and at ss_cold every one came out high, so the output simply kept the state that the operating point had left in the latch.
 
 The NAND gate holding Q low has both series NMOS on, so its input on XA sees the full channel capacitance, while the matching input on XB sits on a device that is barely on. XA therefore fell more slowly than XB and the latch favoured the decision it already held.
 

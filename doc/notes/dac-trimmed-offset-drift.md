@@ -10,3 +10,5 @@ The two samples fail for different reasons. Sample 4 ends on code 1, and its off
 | 8 | 3 | 1285 / 1241 / 1108 | 398 / 190 / -116 | 5.27 |
 
 No fix has been applied yet. The trim share of the drift is expected to go with the CTAT weight in the DAC reference, which holds the LSB flat over temperature. The untrimmed share belongs to the op-amp's input pair and mirror, and the DAC cannot correct it over temperature. The row is a stretch row and gates nothing.
+
+Every figure in this note comes from the schematic, with estimated wire loads.
