@@ -4,16 +4,19 @@ bertrim calibrate -- whole circuit, start-up calibration with the logic
 * ============================================================================
 .include fixture.spice
 
-* timing: release at twice the start-up time (0.9 us at worst), then 132
-* cycles of search
+* timing: the own offset is read before the test offset goes on, then the
+* release follows the start-up (0.9 us at worst) and 132 cycles of search
 .param ramp=1 tramp=1u
-.param trelease=2u tsettle={trelease+14u} tstep={trelease+15u} tstop={trelease+16.5u}
+.param tpre=2u trelease=2.5u
+.param tsettle={trelease+14u} tstep={trelease+15u} tstop={trelease+16.5u}
 
-* Runs without mismatch have almost no offset of their own, so a search that
-* did nothing would pass. INP is moved about 40 LSB at tt instead, which needs
-* the top group and lands between groups if two are swapped, and the sign
-* differs between the corners.
-.param inp_offset={vdd < 3.2 ? -13.5m : 13.5m}
+* test offset on INP
+* The search must end at the major carry in every run, so INP is moved by 31.5
+* LSB of the corner (trim bench) less the amplifier's own offset, read in normal
+* mode before the release. The sign differs between the corners.
+.param lsb_nominal={vdd < 3.2 ? 0.300m : (vdd > 3.4 ? 0.480m : 0.367m)}
+.param carry_side={vdd < 3.2 ? -1 : 1}
+.param noise_gain={1 + 20k/2.2k}
 
 * source EMF at VCM, then a 10 mV step for the gain
 Vin     in_src  0       dc {vdd/2} pwl(0 0 {tramp} {vdd/2} {tstep} {vdd/2} {tstep+2n} {vdd/2+10m})
@@ -46,24 +49,23 @@ Cdone   done    0       5f
 
 .tran 1n {tstop} 0 20n
 
-.csparam trelease={trelease} tsettle={tsettle} tstep={tstep} tstop={tstop}
+.csparam tpre={tpre} trelease={trelease} tsettle={tsettle} tstep={tstep} tstop={tstop}
+.csparam lsb_nominal={lsb_nominal} carry_side={carry_side} noise_gain={noise_gain}
 
 .control
 save out vcm inp in dvdd done rstn sign trim5 trim4 trim3 trim2 trim1 trim0
 
-* a mismatch sample carries its own offset, so it gets no test offset
-let mismatch = abs(@n.xdut.xcore.xopamp.xm1.nsg13_hv_pmos[delvto])
-if mismatch gt 0
-  alter vinp dc = 0
-end
+* own offset, code zero in normal mode and INP at VCM
+stop when time > $&tpre
 run
-
-* offset before trim: normal mode with code zero, before the release
-let from_pre = trelease - 0.6u
-let to_pre = trelease - 0.1u
-meas tran out_pre  avg v(out)  from=$&from_pre to=$&to_pre
-meas tran vcm_pre  avg v(vcm)  from=$&from_pre to=$&to_pre
-meas tran inp_pre  avg v(inp)  from=$&from_pre to=$&to_pre
+let from_pre = tpre - 0.5u
+meas tran out_pre  avg v(out)  from=$&from_pre to=$&tpre
+meas tran vcm_pre  avg v(vcm)  from=$&from_pre to=$&tpre
+let own_offset = (out_pre - vcm_pre) / noise_gain
+let test_offset = carry_side * 31.5 * lsb_nominal - own_offset
+alter vinp dc = $&test_offset
+delete all
+resume
 
 * offset after trim, then the gain from the IN pin
 let to_post = tstep - 0.1u
@@ -71,6 +73,7 @@ let from_step = tstop - 0.5u
 meas tran out_post avg v(out)  from=$&tsettle to=$&to_post
 meas tran vcm_post avg v(vcm)  from=$&tsettle to=$&to_post
 meas tran in_post  avg v(in)   from=$&tsettle to=$&to_post
+meas tran inp_post avg v(inp)  from=$&tsettle to=$&to_post
 meas tran out_step avg v(out)  from=$&from_step to=$&tstop
 meas tran in_step  avg v(in)   from=$&from_step to=$&tstop
 
@@ -87,9 +90,15 @@ meas tran bit2      find v(trim2) at=$&to_post
 meas tran bit1      find v(trim1) at=$&to_post
 meas tran bit0      find v(trim0) at=$&to_post
 
+* A breakpoint that never fired would leave INP at VCM for the whole search.
+if abs(inp_post - vcm_post - test_offset) > 1u
+  echo "ERROR: test offset not applied before the search"
+  quit 1
+end
+
 let gain = (out_step - out_post) / (in_step - in_post)
 let gain_db = 20 * log10(abs(gain))
-let test_offset_mv = 1000 * (inp_pre - vcm_pre)
+let test_offset_mv = 1000 * test_offset
 let offset_pre_mv = 1000 * abs(out_pre - vcm_pre) / abs(gain)
 let offset_mv = 1000 * abs(out_post - vcm_post) / abs(gain)
 let cycles = (t_done - t_release) / 100n

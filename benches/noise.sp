@@ -17,12 +17,7 @@ Iideal  0        rideal  dc 0 ac 0
 * The mixer's 200 ohm is made noiseless, so only the amplifier is counted.
 alter Rsrc noisy=0
 
-* gain from the IN pin
-ac lin 1 1e6 1e6
-let gain_in = mag(v(out)/v(in))
-set gain_in = "$&gain_in"
-
-* rppd must make thermal noise, or the figure below would read low
+* rppd must make thermal noise, or the figures below would read low
 noise v(rcheck) Icheck lin 1 1e6 1e6
 let rppd_noise = onoise_spectrum
 set rppd_noise = "$&rppd_noise"
@@ -30,13 +25,37 @@ noise v(rideal) Iideal lin 1 1e6 1e6
 let rppd_ratio = $rppd_noise/onoise_spectrum
 set rppd_ratio = "$&rppd_ratio"
 echo "rppd noise against an ideal resistor: $rppd_ratio"
-
-noise v(out) Vin lin 1 1e6 1e6
-let en_nv = onoise_spectrum/$gain_in*1e9
 if $rppd_ratio < 0.8
-  echo "rppd thermal noise missing, ratio $rppd_ratio"
-else
-  echo "en_nv = $&en_nv"
+  echo "ERROR: rppd thermal noise missing, ratio $rppd_ratio"
+  quit 1
 end
+
+* code zero and both ends of the trim range
+* At full scale every DAC unit feeds the first-stage load and adds its own
+* drain noise, so the figure is the worst of the three.
+set codes = ( 0 63 -63 )
+set previous = "$curplot"
+set en_worst = 0
+foreach code $codes
+  alterparam code=$code
+  reset
+  ac lin 1 1e6 1e6
+  strcmp stale "$curplot" "$previous"
+  if $stale = 0
+    echo "ERROR: no small-signal run at code $code"
+    quit 1
+  end
+  set previous = "$curplot"
+  let gain_in = mag(v(out)/v(in))
+  set gain_in = "$&gain_in"
+  noise v(out) Vin lin 1 1e6 1e6
+  let en = onoise_spectrum/$gain_in*1e9
+  echo "code $code: $&en nV/rtHz"
+  if en > $en_worst
+    set en_worst = "$&en"
+  end
+end
+
+echo "en_nv = $en_worst"
 .endc
 .end
