@@ -6,8 +6,9 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/sar_cal_cosim.so
 RTL     := rtl/sar_cal.sv rtl/sar_cal_cosim.v
 CONFIG  := signoff/bertrim.toml
+CROSSED := crossed/crossed.toml
 
-.PHONY: all lint calibrate signoff test clean
+.PHONY: all lint calibrate signoff crossed test clean
 
 all: lint $(COSIM)
 
@@ -27,6 +28,10 @@ calibrate: $(COSIM)
 
 signoff: $(COSIM)
 	signoff run $(CONFIG)
+
+# short benches at the crossed corners, kept out of CI
+crossed: $(COSIM)
+	signoff run $(CROSSED)
 
 test: all signoff
 	@echo "open items (signoff/pending):"
