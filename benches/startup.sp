@@ -1,6 +1,6 @@
-bertrim startup -- reference start-up from the supply ramp
+bertrim startup -- reference start-up from a fast and a slow supply ramp
 * ============================================================================
-* startup.sp -- supply ramp to half the reference current
+* startup.sp -- supply ramps to half the reference currents
 * ============================================================================
 .include fixture.spice
 .include controls.spice
@@ -8,23 +8,117 @@ bertrim startup -- reference start-up from the supply ramp
 Vin     in_src   0  dc {vdd/2}
 
 .control
+* The beta multiplier's current flows through its source resistor (nr), and
+* the CTAT share of the trim DAC reference through its own resistor (nt), so
+* each node voltage is proportional to the current of its loop.
+save vdd xdut.xbias.nr xdut.xbias.nt
+set nodes = ( nr nt )
+
+* ----------------------------------------------------------------------------
+* fast ramp, 1 us
+* ----------------------------------------------------------------------------
 alterparam ramp=1
+alterparam tramp=1u
 reset
-tran 10n 30u
+tran 10n 30u 0 200n
 
-* The reference current flows through the rppd source resistor of the beta
-* multiplier, so its voltage (node nr) is proportional to that current.
-meas tran vnr_final avg v(xdut.xbias.nr) from=25u to=30u
-let vnr_half = vnr_final/2
-meas tran t_half when v(xdut.xbias.nr)=vnr_half rise=1
-
-* A reference that never starts leaves nr near zero, and a half crossing of
-* that would look like a fast start.
-if vnr_final < 0.05
-  echo "reference did not start, nr at $&vnr_final V"
-else
-  let delay_us = t_half*1e6
-  echo "delay_us = $&delay_us"
+* An aborted transient leaves a short plot, which must not pass.
+let stop = time[length(time) - 1]
+if stop < 30u - 1n
+  echo "ERROR: 1 us ramp stopped at $&stop s"
+  quit 1
 end
+
+let delay = 0
+foreach node $nodes
+  meas tran final_$node avg v(xdut.xbias.$node) from=25u to=30u
+  meas tran early_$node avg v(xdut.xbias.$node) from=20u to=25u
+  let final = final_$node
+  let early = early_$node
+
+  * A loop that never starts leaves its node near zero, and a half crossing of
+  * that would look like a fast start.
+  if final < 0.05
+    echo "ERROR: $node not up after the 1 us ramp, $&final V"
+    quit 1
+  end
+  if abs(early - final) > 0.02 * final
+    echo "ERROR: $node not settled after the 1 us ramp, $&early V then $&final V"
+    quit 1
+  end
+
+  let half = final / 2
+  let t_up = -1
+  meas tran t_up when v(xdut.xbias.$node)=half rise=1
+  if t_up < 0
+    echo "ERROR: $node never crosses half its final value in the 1 us ramp"
+    quit 1
+  end
+  if t_up > delay
+    let delay = t_up
+  end
+end
+let delay_us = delay * 1e6
+set fast_delay = "$&delay_us"
+
+* ----------------------------------------------------------------------------
+* slow ramp, 100 us
+* ----------------------------------------------------------------------------
+* The step may grow to 200 ns on the ramp, which keeps the run short. A loop
+* stuck at zero current is a DC state, so the coarse step cannot hide it.
+alterparam tramp=100u
+reset
+tran 10n 130u 0 200n
+
+let stop = time[length(time) - 1]
+if stop < 130u - 1n
+  echo "ERROR: 100 us ramp stopped at $&stop s"
+  quit 1
+end
+
+* A slow ramp that did not take would repeat the fast one and pass.
+meas tran vdd_mid find v(vdd) at=50u
+meas tran vdd_end find v(vdd) at=130u
+if abs(vdd_mid / vdd_end - 0.5) > 0.05
+  echo "ERROR: supply at $&vdd_mid V halfway up the 100 us ramp"
+  quit 1
+end
+
+let slow_delay = 0
+foreach node $nodes
+  meas tran final_$node avg v(xdut.xbias.$node) from=125u to=130u
+  meas tran early_$node avg v(xdut.xbias.$node) from=120u to=125u
+  let final = final_$node
+  let early = early_$node
+
+  if final < 0.05
+    echo "ERROR: $node not up after the 100 us ramp, $&final V"
+    quit 1
+  end
+  if abs(early - final) > 0.02 * final
+    echo "ERROR: $node not settled after the 100 us ramp, $&early V then $&final V"
+    quit 1
+  end
+
+  * counted from the end of the ramp, zero when the loop is up by then
+  let half = final / 2
+  meas tran ramp_end_$node find v(xdut.xbias.$node) at=100u
+  let ramp_end = ramp_end_$node
+  if ramp_end < half
+    let t_up = -1
+    meas tran t_up when v(xdut.xbias.$node)=half rise=1 td=100u
+    if t_up < 0
+      echo "ERROR: $node never crosses half its final value after the 100 us ramp"
+      quit 1
+    end
+    if t_up - 100u > slow_delay
+      let slow_delay = t_up - 100u
+    end
+  end
+end
+let slow_delay_us = slow_delay * 1e6
+
+echo "delay_us = $fast_delay"
+echo "slow_delay_us = $&slow_delay_us"
 .endc
 .end
