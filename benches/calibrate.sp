@@ -14,7 +14,7 @@ bertrim calibrate -- whole circuit, start-up calibration with the logic
 * The search must end at the major carry in every run, so INP is moved by 31.5
 * LSB of the corner (trim bench) less the amplifier's own offset, read in normal
 * mode before the release. The sign differs between the corners.
-.param lsb_nominal={vdd < 3.2 ? 0.300m : (vdd > 3.4 ? 0.480m : 0.367m)}
+.param lsb_nominal={vdd < 3.2 ? 0.2756m : (vdd > 3.4 ? 0.2685m : 0.2759m)}
 .param carry_side={vdd < 3.2 ? -1 : 1}
 .param noise_gain={1 + 20k/2.2k}
 
