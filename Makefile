@@ -6,10 +6,12 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/sar_cal_cosim.so
 RTL     := rtl/sar_cal.sv rtl/sar_cal_cosim.v
 CONFIG  := signoff/bertrim.toml
+GDS     := $(BUILD)/layout/core.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all lint calibrate signoff test clean
+.PHONY: all lint layout plots calibrate signoff test clean
 
-all: lint $(COSIM)
+all: lint $(COSIM) $(GDS)
 
 lint:
 	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
@@ -21,6 +23,17 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module sar_cal_cosim -Wall \
 	    $(abspath rtl/sar_cal_cosim.v) $(abspath rtl/sar_cal.sv)
 	test -s $(COSIM)
+
+# core layout, drawn with the kit's PCells
+layout: $(GDS)
+
+$(GDS): layout/core.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/core.py $@
+
+# picture of the core layout for the documents, not run by CI
+plots: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
 
 calibrate: $(COSIM)
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0

@@ -1,6 +1,9 @@
 * ============================================================================
 * core.spice -- op-amp and trim DAC, the drawn unit
 * ============================================================================
+.include opamp.spice
+.include trimdac.spice
+
 .subckt core VDD VSS INP INN OUT PBIAS PCAS PDAC
 + B5 B4 B3 B2 B1 B0 BB5 BB4 BB3 BB2 BB1 BB0 H HB S SB
 
@@ -10,9 +13,4 @@ Xopamp  VDD VSS INP INN OUT PBIAS PCAS TRIMA TRIMB  opamp
 * trim DAC
 Xdac    VDD VSS PDAC PCAS B5 B4 B3 B2 B1 B0 BB5 BB4 BB3 BB2 BB1 BB0
 +       H HB S SB TRIMA TRIMB  trimdac
-
-* wire load estimates, until the core is drawn
-CwTRIMA TRIMA VSS 15f  ; bus from the DAC array edge to the first-stage load
-CwTRIMB TRIMB VSS 15f  ; as TRIMA, routed alongside
-CwPDAC  PDAC  VSS 40f  ; gate line across the 8 by 8 unit array
 .ends core

@@ -181,14 +181,4 @@ XDH      VSS    H     GH     VDD  sg13_hv_pmos  w=1u   l=0.4u  as=0.34p ad=0.34p
 XSA      TRIMA  SB    BUS    VDD  sg13_hv_pmos  w=2u   l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 16 uA full scale, bus under 1.7 V
 XSB      TRIMB  S     BUS    VDD  sg13_hv_pmos  w=2u   l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire load estimates, until the array is drawn
-CwBUS    BUS    VSS  30f  ; trim bus around the unit array
-CwG5     G5     VSS  20f  ; group lines, longest for the largest group
-CwG4     G4     VSS  12f
-CwG3     G3     VSS  8f
-CwG2     G2     VSS  5f
-CwG1     G1     VSS  4f
-CwG0     G0     VSS  3f
-CwGH     GH     VSS  3f
-CwPCAS   PCAS   VSS  30f  ; cascode gate line inside the array
 .ends trimdac
