@@ -26,14 +26,14 @@ TV1_A  = 0.42    # TV1.a, TopVia1 size
 TV1_C  = 0.10    # TV1.c, Metal5 around TopVia1
 TM1_A  = 1.64    # TM1.a, TopMetal1 width
 NW_B1  = 1.80    # NW.b1, PWell between wells of two nets
-NW_D1  = 0.62    # NW.d1, well to N+ Activ
-NBL_D  = 2.20    # NBL.d, tap buried layer to a well of another net
 PSD_C  = 0.40    # pSD.i1, pSD around a thick-oxide PMOS gate, as the PCell draws it
-LU_A   = 20.0    # LU.a and LU.b, farthest Activ from its tie
 
 # PCell geometry of pmosHV and nmosHV
 SD     = 0.30    # source and drain Activ
 SD_GAP = 0.04    # gate to source and drain Activ
+
+STRAP  = 2 * (CNT_E - M1_B) + CNT_A      # Metal1 over a row of gate contacts
+COVER  = CNT_A / 2 + M1_C1               # Metal1 beyond a contact's centre
 
 LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0),
          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
@@ -51,9 +51,10 @@ MIRROR = "dABBAd"
 
 # Trim units by group (5 is the MSB group, 0 the LSB unit, H the half cell),
 # from the top row down, inside a ring of dummies. Every group is symmetric
-# about the centre. The half cell and G0 share the two centre places left
-# after G1, so a linear gradient shifts the half cell as much as the mean of
-# the array's units, and its step stays half of the mean unit.
+# about the centre. The half cell and G0 take the diagonal of the four centre
+# places that G1 leaves. No place lies nearer the centroid, so a linear
+# gradient moves the half cell from half of the mean unit only by the gradient
+# across half a place, and the rounding step stays half an LSB.
 ARRAY  = ["54555545",
           "55544555",
           "45233254",
@@ -124,24 +125,24 @@ class Mos:
         for x in centres:
             box("cont", x - CNT_A / 2, edge + side * CNT_E, x + CNT_A / 2, edge + side * (CNT_E + CNT_A))
         strap = edge + side * (CNT_E + CNT_A / 2)
-        hwire("m1", strap, centres[0] - CNT_A / 2 - M1_C1, centres[-1] + CNT_A / 2 + M1_C1, 2 * (CNT_E - M1_B) + CNT_A)
+        hwire("m1", strap, centres[0] - COVER, centres[-1] + COVER, STRAP)
         return strap
 
-    def tap_gate(self, strap, x, y, upper=2):
-        """Metal1 from the gate strap at x to vias at height y."""
+    def tap_gate(self, strap, x, y):
+        """Metal1 from the gate strap at x to a via at height y."""
         vwire("m1", x, strap, y)
-        via(x, y, 1, upper)
+        via(x, y, 1, 2)
 
     def tie(self, strap, strip):
         """Gate strap joined to a source or drain strip (dummies and diodes)."""
         x = self.strips[strip]
-        hwire("m1", strap, min(x, self.gates[0]) - 0.13, max(x, self.gates[-1]) + 0.13, 2 * (CNT_E - M1_B) + CNT_A)
+        hwire("m1", strap, min(x, self.gates[0]) - COVER, max(x, self.gates[-1]) + COVER, STRAP)
         end = self.top - 0.1 if strap > self.top else self.y + 0.1
         vwire("m1", x, min(end, strap), max(end, strap), 0.16)
 
-    def join(self, strips, y, upper=2):
+    def join(self, strips, y):
         for i in strips:
-            via(self.strips[i], y, 1, upper)
+            via(self.strips[i], y, 1, 2)
 
 
 def well(x1, y1, x2, y2):
@@ -186,9 +187,14 @@ def channel():
 # ----------------------------------------------------------------------------
 # op-amp
 # ----------------------------------------------------------------------------
+TAIL_WELL = (-1.0, 32.1)
+PAIR_WELL = (TAIL_WELL[1] + NW_B1 + 0.1, 72.6)
+PAIR_ROW  = 15.8
+
+
 def tail():
     """XM5 100/2 and its cascode XM5C 50/1 in the VDD well."""
-    well(-1.0, -1.0, 32.1, 13.5)
+    well(TAIL_WELL[0], -1.0, TAIL_WELL[1], 13.5)
     ntap(0.0, 0.0, 12.5)
     ntap(30.3, 0.0, 12.5)
     source = Mos("pmosHV", 100, 2, 8, 2.5, 0.0)
@@ -215,10 +221,10 @@ def tail():
 
 def pair():
     """Input pair, two common-centroid rows in their own well at TAIL."""
-    well(34.0, -1.0, 72.6, 29.3)
+    well(PAIR_WELL[0], -1.0, PAIR_WELL[1], 29.3)
     joins = {"INN": 32.9, "INP": 33.5, "TAIL": 34.5, "TRIMB": 73.6, "TRIMA": 74.2}
     for row, pattern in enumerate(PAIR):
-        y = 15.8 * row
+        y = PAIR_ROW * row
         ntap(35.0, y, 12.5)
         ntap(70.6, y, 12.5)
         lines = {"TAIL": y + 2.0, "TRIMB": y + 6.25, "TRIMA": y + 10.5, "INN": y + 13.4, "INP": y + 14.2}
@@ -246,10 +252,10 @@ def pair():
         for net, xj in joins.items():
             via(xj, lines[net], 2, 3)
     for net, xj in joins.items():
-        vwire("m3", xj, lines[net] - 15.8, lines[net])
+        vwire("m3", xj, lines[net] - PAIR_ROW, lines[net])
     via(joins["TAIL"], 10.5, 2, 3)
-    drop(joins["TRIMB"], 15.8 + 6.25, "TRIMB", 3)
-    drop(joins["TRIMA"], 15.8 + 10.5, "TRIMA", 3)
+    drop(joins["TRIMB"], lines["TRIMB"], "TRIMB", 3)
+    drop(joins["TRIMA"], lines["TRIMA"], "TRIMA", 3)
     label("m2", "INN", 40.0, 13.4)
     label("m2", "INP", 40.0, 14.2)
 
@@ -320,7 +326,7 @@ def compensation():
 
     # top plate (NZ) on TopMetal1, reached from the resistor through a Metal5 island
     via(88.5, 48.28, 1, 5)
-    square("m5", 88.5, 48.28, TV1_A + 2 * TV1_C + 0.38)
+    square("m5", 88.5, 48.28, TV1_A + 2 * TV1_C)
     square("topvia1", 88.5, 48.28, TV1_A)
     square("tm1", 88.5, 48.28, TM1_A)
     hwire("tm1", 48.28, 88.5, 93.0, TM1_A)
@@ -353,11 +359,10 @@ def upright(x, y, l):
 def side_contact(x, y, l, side, reach):
     """Gate contact beside an upright device at x, gate centre y, Metal1 on to x = reach."""
     edge = x if side < 0 else x + 1.0
-    box("poly", edge - side * 0.1, y - l / 2, edge + side * 0.6, y + l / 2)
-    contact = edge + side * (CNT_E + 0.1 + CNT_A / 2)
+    contact = edge + side * (CNT_E + CNT_D + CNT_A / 2)
+    box("poly", edge - side * CNT_D, y - l / 2, contact + side * (CNT_A / 2 + CNT_D), y + l / 2)
     square("cont", contact, y, CNT_A)
-    cover = CNT_A / 2 + M1_C1
-    hwire("m1", y, min(contact - cover, reach), max(contact + cover, reach))
+    hwire("m1", y, min(contact - COVER, reach), max(contact + COVER, reach))
 
 
 def slot(x, y, kind):
