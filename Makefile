@@ -6,11 +6,14 @@ BUILD   := build
 COSIM   := $(BUILD)/cosim/sar_cal_cosim.so
 RTL     := rtl/sar_cal.sv rtl/sar_cal_cosim.v
 CONFIG  := signoff/bertrim.toml
+CONFIGS := signoff/core.toml signoff/bertrim.toml
 CROSSED := crossed/crossed.toml
+GDS     := $(BUILD)/layout/core.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all lint calibrate signoff crossed test clean
+.PHONY: all lint layout plots calibrate unit signoff crossed test clean
 
-all: lint $(COSIM)
+all: lint $(COSIM) $(GDS)
 
 lint:
 	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
@@ -23,17 +26,33 @@ $(COSIM): $(RTL)
 	    $(abspath rtl/sar_cal_cosim.v) $(abspath rtl/sar_cal.sv)
 	test -s $(COSIM)
 
-calibrate: $(COSIM)
+# core layout, drawn with the kit's PCells
+layout: $(GDS)
+
+$(GDS): layout/core.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/core.py $@
+
+# picture of the core layout for the documents, not run by CI
+plots: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+
+calibrate: $(COSIM) $(GDS)
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-signoff: $(COSIM)
-	signoff run $(CONFIG)
+# tests of the measurement scripts
+unit:
+	python3 -m unittest discover -s tests
+
+# every configuration runs, and any that fails fails the target
+signoff: $(COSIM) $(GDS)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # short benches at the crossed corners, kept out of CI
-crossed: $(COSIM)
+crossed: $(COSIM) $(GDS)
 	signoff run $(CROSSED)
 
-test: all signoff
+test: all unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
