@@ -64,11 +64,13 @@ set fast_delay = "$&delay_us"
 * ----------------------------------------------------------------------------
 * slow ramp, 100 us
 * ----------------------------------------------------------------------------
-* The step may grow to 200 ns on the ramp, which keeps the run short. A loop
-* stuck at zero current is a DC state, so the coarse step cannot hide it.
+* The step may grow to 50 ns on the ramp, which keeps the run short. A loop
+* stuck at zero current is a DC state, so the coarse step cannot hide it. At
+* 200 ns the extracted core stopped the run near 1.1 V of supply with a time
+* step too small.
 alterparam tramp=100u
 reset
-tran 10n 130u 0 200n
+tran 10n 130u 0 50n
 
 let stop = time[length(time) - 1]
 if stop < 130u - 1n
