@@ -40,11 +40,9 @@ yet names its row in ``signoff/pending``.
      - With a PTAT LSB of 0.30 mV at 27 C, ss_cold gives 0.233 mV and a range
        of 14.7 mV against 15 mV.
      - serious
-     - A CTAT share in the DAC reference. The first cut runs PTAT only with a
-       larger LSB (0.37 mV at tt from the trim bench on the schematic), so the range holds at the cost of a larger
-       half-LSB residual at ff_hot.
-     - ``trim`` at all three corners (row trim_range, LSB of each sign
-       printed).
+     - A CTAT share in the DAC reference (R3.1).
+     - ``trim`` at all three corners (rows trim_range, trim_lsb_pos and
+       trim_lsb_neg).
    * - DR3
      - S_rst opening one cycle before S_short closes leaves its charge on a
        floating INN, and the threshold moves 0.08 to 0.6 mV every decision.
@@ -52,13 +50,12 @@ yet names its row in ``signoff/pending``.
      - Make before break: S_short closes one cycle before S_rst opens. Break
        before make stays when entering reset from a railed OUT.
      - ``handover`` at every corner (project row handover, flip point within
-       0.05 LSB of the closed-loop null). The row runs without mismatch. One
-       of four tt mismatch seeds run by hand gave 0.051 LSB, which stands in
-       ``signoff/pending``.
+       0.05 LSB of the closed-loop null) and with 8 samples at tt and ss_cold
+       (project row handover_mismatch, R3.5).
    * - DR4
      - A PTAT LSB makes a 3 mV offset trimmed at 27 C move 0.58 mV by 85 C.
      - minor
-     - The temperature-flat LSB of DR2, not in the first cut.
+     - The temperature-flat LSB of DR2 (R3.1).
      - ``drift``, 8 samples at tt (stretch row drift).
    * - DR5
      - CI overruns 30 minutes at 3 minutes per calibrate run.
@@ -98,3 +95,103 @@ yet names its row in ``signoff/pending``.
      - Fault ``trim_groups_swapped`` fails function_tt (code 48, 4.10 mV at
        tt, schematic, calibrate bench on a patched copy). Before the fix the
        same patch passed at tt with 0.021 mV on code 0.
+
+2. Review of the first cut
+==========================
+
+The first cut was reviewed from its netlists and from the CI run of a5b32ad.
+The failing cases below were read from that run and from the device sizes,
+and each was fixed at its cause. The results of the fixes are those of the CI
+run named in the README, and the notes in ``doc/notes`` give the runs made
+while each fix was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The trim LSB is PTAT: 0.30 mV at ss_cold, 0.37 mV at tt and 0.48 mV at
+       ff_hot, because the input pair runs in weak inversion and PDAC copied
+       the PTAT reference. The specification asks for an LSB near 0.25 mV.
+     - serious
+     - PDAC mirrors the sum of a PTAT share and a CTAT share (a gate-source
+       voltage over rppd, held by a follower loop in the bias block), which
+       gives 0.26 to 0.28 mV at the three corners and flat within 5 % from
+       -40 to 125 C at tt.
+     - Rows trim_lsb_pos, trim_lsb_neg and trim_range at every corner.
+       The note on the PTAT DAC reference gives the LSB at -40, 27, 85 and
+       125 C.
+   * - R3.2
+     - Sampled calibrate runs kept INP at VCM, so the search ended near codes
+       0 to 8 and never met the major carry, where the step has a sigma of
+       about 0.13 LSB.
+     - serious
+     - Every calibrate run reads the amplifier's own offset in normal mode
+       before the release, then moves INP so that the total is 31.5 LSB of
+       the corner, positive at tt and ff_hot and negative at ss_cold.
+       offset_pre_mv is the own offset alone. No device is probed to tell a
+       sample from a nominal run.
+     - Row offset_cal_mismatch (8 samples at every corner, final codes in
+       the README). Project row trim_carry holds the carry step to 0.5 LSB in
+       8 samples at every corner, and fault ``trim_groups_swapped_carry``
+       fails it.
+   * - R3.3
+     - Noise was measured at code 0 only, where every DAC unit is dumped to
+       VSS. At full scale the units add their drain noise at the op-amp
+       input.
+     - minor
+     - The noise bench reports the worst of codes 0, +63 and -63.
+     - Row noise at every corner.
+   * - R3.4
+     - Start-up was shown from a 1 us ramp only, which kicks a beta
+       multiplier on through its capacitances.
+     - serious
+     - The startup bench also ramps over 100 us and prints slow_delay_us. It
+       waits for both the beta multiplier and the CTAT branch, and a loop that
+       is not up ends the run without a figure.
+     - Project row startup_slow at every corner.
+   * - R3.5
+     - The hand-over row ran without mismatch. One tt seed gave 0.0508 LSB
+       from the comparator's random offset (3.5 mV sigma, divided by an
+       integration gain of about 340), and a flat LSB makes it larger in LSB.
+       The bench took 301 s at ss_cold in CI.
+     - serious
+     - The comparator pair is 64/4 um with a 2/1 um tail, its latch 8/2 um,
+       and its input filters 2.4 pF (offset sigma 0.88 mV). The bench runs 6
+       transients instead of 13 and starts every operating point with gmin
+       stepping.
+     - Project row handover_mismatch (8 samples at tt and ss_cold) and row
+       handover at every corner.
+   * - R3.6
+     - With samples, extraction and the core's own configuration, CI was
+       heading past its 30-minute aim on 8 cores and past two hours on 2.
+     - serious
+     - The shorter hand-over bench, faults aimed at function_tt and at the
+       short trim bench, and the sum of run times recorded with each CI run.
+     - The CI wall time, the sum of run times and one calibrate run at
+       ss_cold, recorded in the README.
+   * - R3.7
+     - The CTAT branch of R3.1 is a feedback loop inside the bias block. Its
+       follower and the gate of XMN5 gave 13 to 20 degrees of margin without
+       compensation.
+     - serious
+     - cap_cmim of 0.5 pF on ND makes that node the dominant pole.
+     - Project row bias_loop at every corner, from a command bench that
+       breaks the loop at the gate of XMN6 in a copy of the bias netlist that
+       signoff hands it.
+
+3. Crossed corners
+==================
+
+Each block's short benches were run once outside CI at the crossed corners
+that the supply, temperature and passive ranges allow, by ``make crossed``
+(``crossed/crossed.toml``). The corners are ss at -40 C with passives bcs, ff
+at 125 C with passives wcs, and sf and fs at -40 C and at 125 C, every one at
+3.0 V and a logic supply of 1.08 V. With the first cut's PTAT reference the
+trim LSB rows failed at all six (0.307 to 0.486 mV). After R3.1 every row
+held at every crossed corner, and the README gives the table.
