@@ -161,182 +161,198 @@ def ptap(x, y, height):
 # ----------------------------------------------------------------------------
 # floorplan (um)
 # ----------------------------------------------------------------------------
-# The op-amp is a band along the bottom, the routing channel runs above it,
-# and the trim DAC's switches and unit array stand on the channel at the left
-# with the Miller capacitor at the right, over the second stage.
-CHANNEL = {"VSS": 31.2, "VDD": 32.0, "TRIMA": 32.8, "TRIMB": 33.6, "PBIAS": 34.4, "PCAS": 35.2}
-CHANNEL_X = (-2.5, 129.5)
-SWITCH_Y = 41.0
-ARRAY_X, ARRAY_Y = 0.0, 49.5
+# The channel runs along the bottom. The trim DAC's switches and unit array
+# stand on it at the left, and the op-amp is stacked on it at the right: tail,
+# input pair, mirror, second stage, and the Miller capacitor on top. TRIMA and
+# TRIMB rise from the channel side by side in a spine between the two halves.
+CHANNEL   = {"VSS": 0.0, "VDD": 0.8, "TRIMA": 1.6, "TRIMB": 2.4, "PBIAS": 3.2, "PCAS": 4.0}
+CHANNEL_X = (-2.5, 90.5)
+SPINE     = {"TRIMA": 51.9, "TRIMB": 52.5}
+SWITCH_Y  = 9.8
+ARRAY_X, ARRAY_Y = 0.0, 18.3
 SLOT_W, SLOT_H = 5.0, 9.0
+
+TAIL_AT   = (59.5, 5.5)                               # left tap, well in line with the pair's at the right
+PAIR_AT   = (54.0, TAIL_AT[1] + 14.5 + NW_B1 + 0.1)   # left tap of the lower row, wells NW.b1 apart
+MIRROR_AT = (54.0, 52.4)                              # left substrate tap
+STAGE_AT  = (62.5, 58.9)                              # driver
+CAP_AT    = (55.4, 75.9)
 
 
 def drop(x, y, net, lower=2):
-    """Metal3 from a point down or up to the channel line of net."""
+    """Metal3 from a point down to the channel line of net."""
     via(x, y, lower, 3)
     vwire("m3", x, y, CHANNEL[net])
     via(x, CHANNEL[net], 3, 4)
 
 
 def channel():
+    """Metal4 lines along the bottom, and the spine of TRIMA and TRIMB on Metal3."""
     for net, y in CHANNEL.items():
-        hwire("m4", y, *CHANNEL_X, 0.4)
-        label("m4", net, 60.0, y)
+        if net not in SPINE:
+            hwire("m4", y, *CHANNEL_X, 0.4)
+            label("m4", net, 30.0, y)
+    # up to the resistor's lower contact and the mirror's TRIMB line
+    tops = {"TRIMA": CAP_AT[1] - 0.28, "TRIMB": MIRROR_AT[1] + 4.9}
+    for net, x in SPINE.items():
+        vwire("m3", x, CHANNEL[net], tops[net])
+        via(x, CHANNEL[net], 3, 4)
+        label("m3", net, x, CHANNEL["PCAS"] + 1.0)
 
 
 # ----------------------------------------------------------------------------
 # op-amp
 # ----------------------------------------------------------------------------
-TAIL_WELL = (-1.0, 32.1)
-PAIR_WELL = (TAIL_WELL[1] + NW_B1 + 0.1, 72.6)
-PAIR_ROW  = 15.8
+PAIR_ROW = 15.8
 
 
-def tail():
-    """XM5 100/2 and its cascode XM5C 50/1 in the VDD well."""
-    well(TAIL_WELL[0], -1.0, TAIL_WELL[1], 13.5)
-    ntap(0.0, 0.0, 12.5)
-    ntap(30.3, 0.0, 12.5)
-    source = Mos("pmosHV", 100, 2, 8, 2.5, 0.0)
-    cascode = Mos("pmosHV", 50, 1, 4, 23.0, 0.0)
+def tail(x, y):
+    """XM5 100/2 and its cascode XM5C 50/1 in the VDD well; returns where TAIL leaves it."""
+    well(x - 1.0, y - 1.0, x + 32.1, y + 13.5)
+    ntap(x, y, 12.5)
+    ntap(x + 30.3, y, 12.5)
+    source = Mos("pmosHV", 100, 2, 8, x + 2.5, y)
+    cascode = Mos("pmosHV", 50, 1, 4, x + 23.0, y)
 
-    hwire("m2", 2.0, 0.35, 30.95, 0.4)
-    source.join(range(0, 9, 2), 2.0)
-    via(0.5, 2.0, 1, 2)
-    via(30.8, 2.0, 1, 2)
-    drop(0.5, 2.0, "VDD")
+    hwire("m2", y + 2.0, x + 0.35, x + 30.95, 0.4)
+    source.join(range(0, 9, 2), y + 2.0)
+    via(x + 0.5, y + 2.0, 1, 2)
+    via(x + 30.8, y + 2.0, 1, 2)
+    drop(x + 0.5, y + 2.0, "VDD")
 
-    hwire("m2", 6.25, source.strips[1], cascode.strips[4], 0.4)
-    source.join(range(1, 8, 2), 6.25)
-    cascode.join(range(0, 5, 2), 6.25)
+    hwire("m2", y + 6.25, source.strips[1], cascode.strips[4], 0.4)
+    source.join(range(1, 8, 2), y + 6.25)
+    cascode.join(range(0, 5, 2), y + 6.25)
 
-    hwire("m2", 10.5, cascode.strips[1], 34.65, 0.4)
-    cascode.join([1, 3], 10.5)
+    hwire("m2", y + 10.5, cascode.strips[1], x + 31.75, 0.4)
+    cascode.join([1, 3], y + 10.5)
 
-    source.tap_gate(source.gate(), source.gates[4], 13.4)
-    drop(source.gates[4], 13.4, "PBIAS")
-    cascode.tap_gate(cascode.gate(), cascode.gates[2], 13.4)
-    drop(cascode.gates[2], 13.4, "PCAS")
+    source.tap_gate(source.gate(), source.gates[4], y + 13.4)
+    drop(source.gates[4], y + 13.4, "PBIAS")
+    cascode.tap_gate(cascode.gate(), cascode.gates[2], y + 13.4)
+    drop(cascode.gates[2], y + 13.4, "PCAS")
+    return x + 31.6, y + 10.5
 
 
-def pair():
+def pair(x, y, tail):
     """Input pair, two common-centroid rows in their own well at TAIL."""
-    well(PAIR_WELL[0], -1.0, PAIR_WELL[1], 29.3)
-    joins = {"INN": 32.9, "INP": 33.5, "TAIL": 34.5, "TRIMB": 73.6, "TRIMA": 74.2}
+    well(x - 1.0, y - 1.0, x + 37.6, y + PAIR_ROW + 13.5)
+    joins = {"TRIMA": SPINE["TRIMA"], "TRIMB": SPINE["TRIMB"], "TAIL": tail[0], "INP": x + 38.1, "INN": x + 38.7}
     for row, pattern in enumerate(PAIR):
-        y = PAIR_ROW * row
-        ntap(35.0, y, 12.5)
-        ntap(70.6, y, 12.5)
-        lines = {"TAIL": y + 2.0, "TRIMB": y + 6.25, "TRIMA": y + 10.5, "INN": y + 13.4, "INP": y + 14.2}
-        hwire("m2", lines["TAIL"], joins["TAIL"] - 0.15, 71.25, 0.4)
-        via(35.5, lines["TAIL"], 1, 2)
-        via(71.1, lines["TAIL"], 1, 2)
+        base = y + PAIR_ROW * row
+        ntap(x, base, 12.5)
+        ntap(x + 35.6, base, 12.5)
+        lines = {"TAIL": base + 2.0, "TRIMB": base + 6.25, "TRIMA": base + 10.5, "INN": base + 13.4, "INP": base + 14.2}
+        hwire("m2", lines["TAIL"], x + 0.35, joins["TAIL"] + 0.15, 0.4)
+        via(x + 0.5, lines["TAIL"], 1, 2)
+        via(x + 36.1, lines["TAIL"], 1, 2)
         for net in ("TRIMB", "TRIMA"):
-            hwire("m2", lines[net], 37.0, joins[net] + 0.15, 0.4)
+            hwire("m2", lines[net], joins[net] - 0.15, x + 34.5, 0.4)
         for net in ("INN", "INP"):
-            hwire("m2", lines[net], joins[net] - 0.15, 69.5)
-        x = 37.5
+            hwire("m2", lines[net], x + 2.0, joins[net] + 0.15)
+        place_x = x + 2.5
         for side in pattern:
             if side == "d":
-                device = Mos("pmosHV", 12.5, 1, 1, x, y)
+                device = Mos("pmosHV", 12.5, 1, 1, place_x, base)
                 device.tie(device.gate(), 0)
                 device.join([0, 1], lines["TAIL"])
             else:
-                device = Mos("pmosHV", 50, 1, 4, x, y)
+                device = Mos("pmosHV", 50, 1, 4, place_x, base)
                 device.join([0, 2, 4], lines["TAIL"])
                 drain = "TRIMB" if side == "A" else "TRIMA"
                 device.join([1, 3], lines[drain])
                 gate = "INN" if side == "A" else "INP"
                 device.tap_gate(device.gate(), device.gates[1], lines[gate])
-            x = device.right + 1.0
+            place_x = device.right + 1.0
         for net, xj in joins.items():
             via(xj, lines[net], 2, 3)
-    for net, xj in joins.items():
-        vwire("m3", xj, lines[net] - PAIR_ROW, lines[net])
-    via(joins["TAIL"], 10.5, 2, 3)
-    drop(joins["TRIMB"], lines["TRIMB"], "TRIMB", 3)
-    drop(joins["TRIMA"], lines["TRIMA"], "TRIMA", 3)
-    label("m2", "INN", 40.0, 13.4)
-    label("m2", "INP", 40.0, 14.2)
+    for net in ("INN", "INP"):
+        vwire("m3", joins[net], lines[net] - PAIR_ROW, lines[net])
+    via(tail[0], tail[1], 2, 3)
+    vwire("m3", tail[0], tail[1], lines["TAIL"])
+    label("m2", "INN", x + 5.0, y + 13.4)
+    label("m2", "INP", x + 5.0, y + 14.2)
 
 
-def mirror():
-    """NMOS load mirror, one common-centroid row between substrate ties."""
-    ptap(77.0, 0.0, 4)
-    ptap(95.0, 0.0, 4)
-    hwire("m2", 1.0, 77.35, 96.85, 0.4)
-    hwire("m2", 3.0, 78.5, 97.45, 0.4)
-    hwire("m2", 4.9, 78.5, 98.05)
-    via(77.5, 1.0, 1, 2)
-    via(95.5, 1.0, 1, 2)
-    x = 78.5
+def mirror(x, y):
+    """NMOS load mirror, one common-centroid row between substrate ties; returns its VSS drop."""
+    ptap(x, y, 4)
+    ptap(x + 18.0, y, 4)
+    hwire("m2", y + 1.0, x + 0.35, x + 18.65, 0.4)
+    hwire("m2", y + 3.0, SPINE["TRIMA"] - 0.2, x + 14.0, 0.4)
+    hwire("m2", y + 4.9, SPINE["TRIMB"] - 0.15, x + 14.0)
+    via(x + 0.5, y + 1.0, 1, 2)
+    via(x + 18.5, y + 1.0, 1, 2)
+    place_x = x + 1.5
     for side in MIRROR:
-        device = Mos("nmosHV", 4, 1, 1, x, 0.0)
+        device = Mos("nmosHV", 4, 1, 1, place_x, y)
         strap = device.gate()
         if side == "d":
             device.tie(strap, 0)
-            device.join([0, 1], 1.0)
+            device.join([0, 1], y + 1.0)
         else:
-            device.join([0], 1.0)
+            device.join([0], y + 1.0)
             if side == "A":
                 device.tie(strap, 1)
             else:
-                device.join([1], 3.0)
-            device.tap_gate(strap, device.gates[0], 4.9)
-        x = device.right + 1.0
-    drop(96.7, 1.0, "VSS")
-    drop(97.3, 3.0, "TRIMA")
-    drop(97.9, 4.9, "TRIMB")
+                device.join([1], y + 3.0)
+            device.tap_gate(strap, device.gates[0], y + 4.9)
+        place_x = device.right + 1.0
+    via(SPINE["TRIMA"], y + 3.0, 2, 3)
+    via(SPINE["TRIMB"], y + 4.9, 2, 3)
+    drop(x + 5.2, y + 1.0, "VSS")
+    return x + 5.2, y + 1.0
 
 
-def second_stage():
-    """XM6 48/1 and its current source XM7 135/1."""
-    well(107.5, -1.0, 129.1, 15.0)
-    driver = Mos("nmosHV", 48, 1, 4, 100.0, 0.0)
-    hwire("m2", 2.0, 96.55, driver.strips[4], 0.4)
-    driver.join([0, 2, 4], 2.0)
-    via(96.7, 2.0, 2, 3)
-    driver.tap_gate(driver.gate(), driver.gates[2], 12.9)
-    drop(driver.gates[2], 12.9, "TRIMA")
+def second_stage(x, y, vss):
+    """XM6 48/1 and its current source XM7 135/1; returns where OUT leaves it."""
+    driver = Mos("nmosHV", 48, 1, 4, x, y)
+    hwire("m2", y + 2.0, vss[0] - 0.15, driver.strips[4], 0.4)
+    driver.join([0, 2, 4], y + 2.0)
+    via(vss[0], y + 2.0, 2, 3)
+    vwire("m3", vss[0], vss[1], y + 2.0)
+    driver.tap_gate(driver.gate(), driver.gates[2], y + 12.9)
+    hwire("m2", y + 12.9, SPINE["TRIMA"] - 0.15, driver.gates[2])
+    via(SPINE["TRIMA"], y + 12.9, 2, 3)
 
-    ntap(109.0, 0.0, 13.5)
-    ntap(127.1, 0.0, 13.5)
-    load = Mos("pmosHV", 135, 1, 10, 111.5, 0.0)
-    hwire("m2", 10.0, 109.35, 127.75, 0.4)
-    load.join(range(0, 11, 2), 10.0)
-    via(109.5, 10.0, 1, 2)
-    via(127.6, 10.0, 1, 2)
-    drop(127.6, 10.0, "VDD")
-    load.tap_gate(load.gate(), load.gates[5], 14.4)
-    drop(load.gates[5], 14.4, "PBIAS")
+    well(x + 7.5, y - 1.0, x + 29.1, y + 15.0)
+    ntap(x + 9.0, y, 13.5)
+    ntap(x + 27.1, y, 13.5)
+    load = Mos("pmosHV", 135, 1, 10, x + 11.5, y)
+    hwire("m2", y + 10.0, x + 9.35, x + 27.75, 0.4)
+    load.join(range(0, 11, 2), y + 10.0)
+    via(x + 9.5, y + 10.0, 1, 2)
+    via(x + 27.6, y + 10.0, 1, 2)
+    drop(x + 27.6, y + 10.0, "VDD")
+    load.tap_gate(load.gate(), load.gates[5], y + 14.4)
+    drop(load.gates[5], y + 14.4, "PBIAS")
 
-    hwire("m2", 6.0, driver.strips[1], load.strips[9], 0.4)
-    driver.join([1, 3], 6.0)
-    load.join(range(1, 10, 2), 6.0)
-    label("m2", "OUT", 108.0, 6.0)
-    return load
+    hwire("m2", y + 6.0, driver.strips[1], load.strips[9], 0.4)
+    driver.join([1, 3], y + 6.0)
+    load.join(range(1, 10, 2), y + 6.0)
+    label("m2", "OUT", x + 8.0, y + 6.0)
+    return x + 21.0, y + 6.0
 
 
-def compensation():
-    """Nulling resistor and Miller capacitor over the second stage."""
-    place("rppd", {"w": "1u", "l": "8u"}, 88.0, 40.0)
-    via(88.5, 39.72, 1, 3)
-    vwire("m3", 88.5, CHANNEL["TRIMA"], 39.72)
-    via(88.5, CHANNEL["TRIMA"], 3, 4)
+def compensation(x, y, out):
+    """Nulling resistor at the top of the TRIMA spine, Miller capacitor over the second stage."""
+    contact = SPINE["TRIMA"]
+    place("rppd", {"w": "1u", "l": "8u"}, contact - 0.5, y)
+    via(contact, y - 0.28, 1, 3)
 
     # top plate (NZ) on TopMetal1, reached from the resistor through a Metal5 island
-    via(88.5, 48.28, 1, 5)
-    square("m5", 88.5, 48.28, TV1_A + 2 * TV1_C)
-    square("topvia1", 88.5, 48.28, TV1_A)
-    square("tm1", 88.5, 48.28, TM1_A)
-    hwire("tm1", 48.28, 88.5, 93.0, TM1_A)
-    place("cmim", {"w": "33u", "l": "33u"}, 92.0, 40.0)
+    via(contact, y + 8.28, 1, 5)
+    square("m5", contact, y + 8.28, TV1_A + 2 * TV1_C)
+    square("topvia1", contact, y + 8.28, TV1_A)
+    square("tm1", contact, y + 8.28, TM1_A)
+    hwire("tm1", y + 8.28, contact, x + 1.0, TM1_A)
+    place("cmim", {"w": "33u", "l": "33u"}, x, y)
 
     # bottom plate (OUT) on Metal5, from the output line
-    vwire("m3", 121.0, 6.0, 38.8)
-    via(121.0, 6.0, 2, 3)
-    via(121.0, 38.8, 3, 5)
-    vwire("m5", 121.0, 38.8, 40.0, 0.6)
+    via(out[0], out[1], 2, 3)
+    vwire("m3", out[0], out[1], y - 1.2)
+    via(out[0], y - 1.2, 3, 5)
+    vwire("m5", out[0], y - 1.2, y, 0.6)
 
 
 # ----------------------------------------------------------------------------
@@ -473,10 +489,10 @@ def switches(tracks):
             middle = y + 1.0
             via(device.strips[1], middle, 1, 2)
             vwire("m2", device.strips[1], y - 1.0, middle)
-            via(device.strips[0], middle, 1, 2)
-            drop(device.strips[0], middle, "TRIMA")
-            via(device.strips[2], middle, 1, 2)
-            drop(device.strips[2], middle, "TRIMB")
+            for strip, net in ((0, "TRIMA"), (2, "TRIMB")):
+                via(device.strips[strip], middle, 1, 2)
+                drop(device.strips[strip], middle, net)
+                hwire("m4", CHANNEL[net], device.strips[strip] - 0.2, SPINE[net] + 0.2, 0.4)
             continue
         vwire("m1", device.strips[0], y - 1.0, y + 0.5, 0.16)
         via(device.strips[0], y - 1.0, 1, 2)
@@ -499,13 +515,10 @@ def switches(tracks):
 # ----------------------------------------------------------------------------
 # core
 # ----------------------------------------------------------------------------
-box("tgo", -1.0, -1.0, 129.1, 30.3)
+box("tgo", 53.0, 4.5, 91.6, 73.9)
 channel()
-tail()
-pair()
-mirror()
-second_stage()
-compensation()
+pair(*PAIR_AT, tail(*TAIL_AT))
+compensation(*CAP_AT, second_stage(*STAGE_AT, mirror(*MIRROR_AT)))
 switches(unit_array())
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"

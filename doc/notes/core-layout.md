@@ -8,17 +8,17 @@ The picture above is generated from build/layout/core.gds by layout/plot.py (`ma
 
 ## 1. Floorplan
 
-The op-amp lies in a band along the bottom, with a Metal4 channel above it that carries VSS, VDD, TRIMA, TRIMB, PBIAS and PCAS across the core. The trim DAC stands on the channel at the left, its steering switches under the unit array, and the Miller capacitor and nulling resistor stand on it at the right, over the second stage. The core measures 132.0 by 143.1 um (18889 um²).
+A Metal4 channel runs along the bottom of the core and carries VSS, VDD, PBIAS and PCAS across it. The trim DAC stands on the channel at the left, its steering switches under the unit array. The op-amp is stacked on the channel at the right, and the nulling resistor and Miller capacitor are placed on top of it, over the second stage. TRIMA and TRIMB leave the sign switch on two short Metal4 lines and rise side by side on Metal3 between the two halves. The input pair and the mirror join both nets to this spine at their left ends, so the two run together from the sign switch to the mirror, and TRIMA goes on to the gate of XM6 and the resistor. The core measures 95.4 by 111.1 um (10599 um²).
 
-The blocks are placed as the table below gives, from left to right along the band.
+The op-amp blocks are placed as the table below gives, from the bottom up, and the trim DAC is listed last.
 
 | Block | Devices | Drawn as |
 |---|---|---|
-| Tail | XM5 100/2, XM5C 50/1 | 8 and 4 fingers of 12.5 um in one VDD well, taps at both ends |
-| Input pair | XM1, XM2 200/1 each | Two rows of four 50/1 devices (4 fingers of 12.5 um) and two dummies, in their own well at TAIL |
+| Tail | XM5 100/2, XM5C 50/1 | 8 and 4 fingers of 12.5 um in one VDD well, taps at both ends, TAIL taken out at the right |
+| Input pair | XM1, XM2 200/1 each | Two rows of four 50/1 devices (4 fingers of 12.5 um) and two dummies, in their own well at TAIL, TRIMA and TRIMB joined at the left, TAIL, INN and INP at the right |
 | Mirror load | XM3, XM4 8/1 each | One row of four 4/1 devices and two dummies between substrate taps |
-| Second stage | XM6 48/1, XM7 135/1 | 4 fingers of 12 um, and 10 fingers of 13.5 um in a VDD well |
-| Compensation | XRZ rppd 1/8, XCC cap_cmim 33 by 33 | Over the second stage, the top plate (NZ) reached on TopMetal1 |
+| Second stage | XM6 48/1, XM7 135/1 | 4 fingers of 12 um, and 10 fingers of 13.5 um in a VDD well, XM6's source on the mirror's VSS drop |
+| Compensation | XRZ rppd 1/8, XCC cap_cmim 33 by 33 | Resistor at the top of the TRIMA spine, capacitor over the second stage, the top plate (NZ) reached on TopMetal1 |
 | Trim DAC | 63 units, half cell, 16 switches | 10 by 10 places of 5 by 9 um, a tap in every place, switches in one row below |
 
 ## 2. Matching
@@ -44,42 +44,42 @@ Each unit is a 1/4 source over a 1/0.5 cascode, both upright, with PDAC and PCAS
 
 ## 3. Sign-off of the core
 
-The table below gives the result of `signoff run signoff/core.toml` (SIGNOFF PASS, about 4 s). The unity-gain frequency comes from benches/core_gbw.sp, which biases the core from cells/bias.spice, loads OUT with 2 pF and the feedback network in normal mode, and closes the loop at DC only.
+The table below gives the result of `signoff run signoff/core.toml` (SIGNOFF PASS, about 5 s). The unity-gain frequency comes from benches/core_gbw.sp, which biases the core from cells/bias.spice, loads OUT with 2 pF and the feedback network in normal mode, and closes the loop at DC only.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation |
-| LVS | match |
-| Extraction | C only, 872 fF of wiring |
+| LVS | match, 155 devices and 24 ports |
+| Extraction | C only, 817 fF of wiring |
 | Planted fault (array_unit_wrong_group) | caught by lvs |
 
 The unity-gain frequency of the core at each corner is given below, from the extracted layout in that run and from the schematic by `signoff sim signoff/core.toml core_gbw --corner CORNER --schematic`. The row asks for at least 48 MHz.
 
 | Corner | Extracted (MHz) | Schematic (MHz) |
 |---|---|---|
-| tt | 78.50 | 73.61 |
-| ss_cold | 75.04 | 70.03 |
-| ff_hot | 83.33 | 78.42 |
+| tt | 81.12 | 73.61 |
+| ss_cold | 77.78 | 70.03 |
+| ff_hot | 86.06 | 78.42 |
 
 ## 4. Extracted core in the whole circuit
 
-For the runs below, signoff/bertrim.toml lists the core as a cell with its layout and C-only extraction, in place of the op-amp and trim DAC schematics. Each figure comes from one run of `signoff sim signoff/bertrim.toml BENCH --corner CORNER` (extracted core) and of the same command with `--schematic` (the core's schematic, without wire estimates). The other blocks are schematics in both.
+For the runs below, signoff/bertrim.toml lists the core as a cell with its layout and C-only extraction, in place of the op-amp and trim DAC schematics. Each figure comes from one run of `signoff sim signoff/bertrim.toml BENCH --corner CORNER --samples 0` (extracted core) and of the same command with `--schematic` (the core's schematic, without wire estimates). The other blocks are schematics in both.
 
 | Bench | Figure | Corner | Extracted | Schematic | Row |
 |---|---|---|---|---|---|
-| ac | bw_mhz | tt | 5.875 | 5.926 | at least 4 |
-| ac | bw_mhz | ss_cold | 5.038 | 5.068 | at least 4 |
-| ac | bw_mhz | ff_hot | 7.102 | 7.200 | at least 4 |
-| loop | pm_deg | tt | 87.5 | 86.4 | at least 55 |
-| loop | pm_deg | ss_cold | 88.3 | 87.3 | at least 55 |
-| loop | pm_deg | ff_hot | 86.4 | 85.0 | at least 55 |
-| rstloop | pm_deg | ff_hot | 65.7 | 58.7 | at least 45 |
-| trim | range_mv | tt | 22.61 | 22.81 | at least 15 |
-| trim | lsb_pos_mv | tt | 0.364 | 0.367 | 0.20 to 0.30, missed |
-| trim | lsb_neg_mv | tt | 0.359 | 0.362 | 0.20 to 0.30, missed |
-| calibrate | offset_mv | tt | 0.074 | 0.027 | at most 0.4 |
-| calibrate | code | tt | 37 | 37 | |
+| ac | bw_mhz | tt | 5.765 | 5.841 | at least 4 |
+| ac | bw_mhz | ss_cold | 4.947 | 4.996 | at least 4 |
+| ac | bw_mhz | ff_hot | 6.945 | 7.077 | at least 4 |
+| loop | pm_deg | tt | 86.9 | 85.5 | at least 55 |
+| loop | pm_deg | ss_cold | 87.7 | 86.3 | at least 55 |
+| loop | pm_deg | ff_hot | 85.8 | 84.1 | at least 55 |
+| rstloop | pm_deg | ff_hot | 70.3 | 60.1 | at least 45 |
+| trim | range_mv | tt | 17.00 | 17.15 | at least 15 |
+| trim | lsb_pos_mv | tt | 0.274 | 0.276 | 0.20 to 0.30 |
+| trim | lsb_neg_mv | tt | 0.270 | 0.272 | 0.20 to 0.30 |
+| calibrate | offset_mv | tt | 0.057 | 0.127 | at most 0.4 |
+| calibrate | code | tt | 32 | 32 | |
 | calibrate | cycles | tt | 132.5 | 132.5 | at most 200 |
-| calibrate | gain_db | tt | 19.976 | 19.977 | 19.8 to 20.2 |
+| calibrate | gain_db | tt | 19.975 | 19.977 | 19.8 to 20.2 |
 
-The trim LSB rows are missed in both, because the DAC reference in cells/bias.spice still sets an LSB of about 0.36 mV at tt. One calibrate run at tt took 52.8 s with the extracted core and 36.0 s with its schematic, each run alone on this machine. The extracted core has 285 transistors against 153 in the schematic, because every finger is its own device and the 78 dummies (72 in the array ring, 6 in the pair and the mirror) stay in the netlist.
+One calibrate run at tt took 60.7 s with the extracted core and 40.7 s with its schematic, each run alone on this machine. The extracted core has 285 transistors against 153 in the schematic, because every finger is its own device and the 78 dummies (72 in the array ring, 6 in the pair and the mirror) stay in the netlist.
