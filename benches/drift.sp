@@ -5,6 +5,11 @@ bertrim drift -- trimmed offset drift after a 27 C code search
 .include fixture.spice
 .include controls.spice
 
+* Direct Newton fails on the comparator's latches in some mismatch samples,
+* and once it has failed gmin and source stepping failed too (tt sample 2), so
+* every operating point starts with gmin stepping.
+.option noopiter
+
 * source EMF at VCM
 Vin     in_src  0       dc {vdd/2}
 
