@@ -31,15 +31,17 @@ under 0.4 mV.
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/` with sg13_hv MOS,
-rppd and cap_cmim only. The search logic is `rtl/sar_cal.sv`, co-simulated in
+rppd and cap_cmim only. The core (op-amp and trim DAC) is drawn by a
+klayout.db script that places the kit's PCells, and every whole-circuit run
+simulates its C-only extraction. The search logic is `rtl/sar_cal.sv`, co-simulated in
 ngspice through d_cosim with Verilator.
 
 | Block | File | Function |
 |---|---|---|
-| bias | cells/bias.spice | Constant-gm beta multiplier with start-up leg, cascode and trim DAC bias |
+| bias | cells/bias.spice | Constant-gm beta multiplier with start-up leg, cascode bias, and the trim DAC reference from a PTAT and a CTAT share |
 | opamp | cells/opamp.spice | Two-stage Miller op-amp, PMOS input pair, trim inputs on the first-stage load |
 | trimdac | cells/trimdac.spice | Sign-magnitude current-steering DAC, 63 units and a half-unit test cell |
-| core | cells/core.spice | Op-amp and trim DAC, the unit to be drawn |
+| core | cells/core.spice, layout/core.py | Op-amp and trim DAC, drawn as one layout and simulated from its extraction |
 | comparator | cells/comparator.spice | StrongARM latch with SR latch and dvdd output |
 | switches | cells/switches.spice | Rin, Rf and the three mode switches at the inverting input |
 | levelshift | cells/levelshift.spice | dvdd to vdd level shifter, one per control bit |
@@ -69,36 +71,134 @@ RSTB, CMPCLKB), because each passes through its own level shifter.
 
 ## 3. Results
 
-The table below is the spec table of the CI run of `.ci/run` on a clean clone
-of commit a5b32ad (2026-12-19, 8 cores). Every figure comes from the schematic
-with estimated wire loads: no layout is drawn yet and no model is built. The
-worst value over the corners tt, ss_cold and ff_hot is given, and over 8
-fixed-seed mismatch samples at each corner where the row asks for them. The
-verdict of that run was SIGNOFF OPEN, because the rows of the model, the logic
-bench and the logic flow are not built yet (`signoff/pending`).
+The figures below come from the CI run of `.ci/run` on a clean clone of commit
+15aec7f (2026-12-20, 8 cores, empty HOME), whose verdict was SIGNOFF PASS for
+`signoff/core.toml` and SIGNOFF OPEN for `signoff/bertrim.toml`, with every
+open item in `signoff/pending`. In every whole-circuit run the core is its
+extracted layout (C only) and the bias, switches, comparator, level shifters
+and top cell are schematics with estimated wire loads. signoff's own table
+labels these rows "on the schematic", because it names the blocks that are
+still schematics, while each run's netlist holds the core as "extracted by
+Magic". No figure below comes from the model, which is not built yet.
+
+### 3.1 Specification rows
+
+The table gives the worst value over tt, ss_cold and ff_hot, and over 8
+fixed-seed mismatch samples at each corner where the row asks for them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Offset after calibration, tt (function_tt) | at most 0.4 mV | 0.027 mV | tt | met |
-| Offset after calibration, every corner | at most 0.4 mV | 0.085 mV | ss_cold | met |
-| Offset after calibration, 8 samples per corner | at most 0.4 mV | 0.231 mV | ff_hot sample 7 | met |
-| Offset before trim, 8 samples per corner | reported | 0.24 to 2.21 mV | | stretch |
-| Calibration time | at most 200 cycles | 132.5 cycles | every corner | met |
-| Closed-loop gain from IN | 19.8 to 20.2 dB | 19.97 to 19.98 dB | | met |
-| Closed-loop bandwidth | at least 4 MHz | 5.07 MHz | ss_cold | met |
-| Phase margin, gain-10 loop | at least 55 deg | 84.9 deg | ff_hot | met |
-| Noise at 1 MHz, referred to IN | at most 20 nV/rtHz | 14.6 nV/rtHz | ff_hot | met |
-| Supply current | at most 1.5 mA | 0.471 mA | tt | met |
-| Trim range, smaller sign | at least 15 mV | 18.8 mV | ss_cold | met |
-| Reference start-up | at most 10 us | 0.90 us | ss_cold | met |
-| Offset drift, 8 samples at tt | at most 5 uV/C | 5.42 uV/C | tt sample 4 | missed (stretch) |
-| THD at 1 MHz, 1 Vpp | at most -60 dBc | -64.3 dBc | tt | met (stretch) |
-| Reset follower phase margin (project row) | at least 45 deg | 57.8 deg | ff_hot | met |
-| Comparator flip point against the null (project row) | at most 0.05 LSB | 0.0039 LSB (the bisection's floor) | every corner | met |
-| Model bandwidth, logic bench, reset test, flow slack and routing | | | | not built |
+| function_tt, offset after calibration at tt | at most 0.4 mV | 0.057 mV | tt | met |
+| offset_cal, offset after calibration | at most 0.4 mV | 0.071 mV | ff_hot | met |
+| offset_cal_mismatch, 8 samples per corner | at most 0.4 mV | 0.176 mV | ss_cold sample 6 | met |
+| offset_untrimmed, before trim, 8 samples per corner | reported | 0.24 to 2.99 mV | | stretch |
+| cal_cycles | at most 200 | 132.5 | every corner | met |
+| gain, from the IN pin | 19.8 to 20.2 dB | 19.968 to 19.977 dB | | met |
+| bandwidth, gain 10 | at least 4 MHz | 4.947 MHz | ss_cold | met |
+| phase_margin, gain-10 loop | at least 55 deg | 85.8 deg | ff_hot | met |
+| noise at 1 MHz, worst of codes 0, 63 and -63 | at most 20 nV/rtHz | 14.88 nV/rtHz | ff_hot | met |
+| supply_current | at most 1.5 mA | 0.471 mA | tt | met |
+| trim_range, smaller sign | at least 15 mV | 16.50 mV | ff_hot | met |
+| trim_lsb_pos | 0.20 to 0.30 mV | 0.2667 to 0.2766 mV | | met |
+| trim_lsb_neg | 0.20 to 0.30 mV | 0.2618 to 0.2731 mV | | met |
+| startup, 1 us ramp | at most 10 us | 1.63 us | ss_cold | met |
+| drift, 8 samples at tt | at most 5 uV/C | 1.86 uV/C | tt sample 3 | met (stretch) |
+| thd at 1 MHz, 1 Vpp | at most -60 dBc | -66.3 dBc | tt | met (stretch) |
+| model_bandwidth, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built |
 
-The two planted faults (comparator inputs swapped, the trim DAC's two largest
-groups swapped) both failed function_tt in the same run.
+The project's own rows are listed below.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| reset_loop, reset follower phase margin | at least 45 deg | 70.3 deg | ff_hot | met |
+| trim_carry, step at the major carry, 8 samples per corner | at most 0.5 LSB | 0.309 LSB | ss_cold sample 5 | met |
+| startup_slow, after a 100 us ramp | at most 10 us | 0 us | every corner | met |
+| bias_loop, CTAT servo loop phase margin | at least 45 deg | 78.7 deg | ff_hot | met |
+| handover, flip point against the null | at most 0.05 LSB | 0.0039 LSB (the bisection's floor) | every corner | met |
+| handover_mismatch, 8 samples at tt and ss_cold | at most 0.05 LSB | 0.0195 LSB | ss_cold sample 5 | met |
+| core_gbw, core alone (`signoff/core.toml`) | at least 48 MHz | 77.8 MHz | ss_cold | met |
+
+The drawn core is DRC-clean in the kit's KLayout deck and matches its
+schematic in LVS. It measures 95.4 by 111.1 um (core.area_um2 10599).
+`doc/core_layout.png` shows it, drawn from the GDS by `layout/plot.py`, and
+`doc/notes/core-layout.md` describes its floorplan and matching.
+
+### 3.2 Final codes of the calibrate runs
+
+Every calibrate run reads the amplifier's own offset before the release and
+then moves INP so that the search must settle at 31.5 LSB of the corner
+(positive at tt and ff_hot, negative at ss_cold), which puts every run on the
+DAC's major carry. The final signed codes of the same CI run are given below,
+nominal run first.
+
+| Corner | Nominal | Samples 1 to 8 | Offset after calibration, samples (mV) |
+|---|---|---|---|
+| tt | 32 | 32, 32, 33, 32, 32, 32, 32, 32 | 0.0002 to 0.156 |
+| ss_cold | -32 | -32, -32, -32, -31, -32, -32, -31, -31 | 0.049 to 0.176 |
+| ff_hot | 32 | 31, 32, 32, 31, 32, 32, 32, 32 | 0.005 to 0.124 |
+
+### 3.3 Extracted core against its schematic
+
+The extracted column is the same CI run. The schematic column comes from
+`signoff sim signoff/bertrim.toml BENCH --corner CORNER --samples 0
+--schematic`, run once at each corner on the same commit.
+
+| Figure | Corner | Extracted | Schematic | Change |
+|---|---|---|---|---|
+| bandwidth (MHz) | tt | 5.765 | 5.841 | -1.3 % |
+| bandwidth (MHz) | ss_cold | 4.947 | 4.996 | -1.0 % |
+| bandwidth (MHz) | ff_hot | 6.945 | 7.077 | -1.9 % |
+| phase_margin (deg) | tt | 86.9 | 85.5 | +1.4 |
+| phase_margin (deg) | ss_cold | 87.7 | 86.3 | +1.3 |
+| phase_margin (deg) | ff_hot | 85.8 | 84.1 | +1.7 |
+
+### 3.4 Crossed corners
+
+The short benches of every block were run once outside CI at the crossed
+corners by `make crossed` (`crossed/crossed.toml`, SIGNOFF PASS on the same
+commit), with the extracted core. All six run at 3.0 V with dvdd at 1.08 V:
+ss at -40 C with passives bcs, ff at 125 C with passives wcs, and sf and fs at
+-40 C and 125 C. Every row held at every crossed corner. The limits are those
+of section 3.1, and supply current is printed without a limit because the
+specification sets it at typical.
+
+| Row | ss_cold_bcs | ff_hot_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| offset_cal (mV) | 0.052 | 0.023 | 0.022 | 0.088 | 0.026 | 0.063 |
+| cal_cycles | 132.5 | 132.5 | 132.5 | 132.5 | 132.5 | 132.5 |
+| bandwidth (MHz) | 7.71 | 4.38 | 6.26 | 5.53 | 6.02 | 5.31 |
+| phase_margin (deg) | 85.9 | 87.4 | 86.9 | 86.4 | 87.1 | 86.6 |
+| reset_loop (deg) | 68.0 | 81.2 | 74.2 | 73.3 | 76.3 | 75.1 |
+| noise (nV/rtHz) | 11.5 | 16.5 | 11.8 | 15.9 | 11.9 | 16.1 |
+| supply_current (mA) | 0.488 | 0.492 | 0.417 | 0.592 | 0.402 | 0.572 |
+| trim_range (mV) | 17.8 | 15.7 | 16.6 | 17.5 | 16.2 | 17.0 |
+| trim_lsb_pos (mV) | 0.286 | 0.253 | 0.266 | 0.282 | 0.260 | 0.274 |
+| trim_lsb_neg (mV) | 0.282 | 0.249 | 0.263 | 0.277 | 0.257 | 0.269 |
+| startup (us) | 1.34 | 1.20 | 1.41 | 1.18 | 1.40 | 1.19 |
+| startup_slow (us) | 0 | 0 | 0 | 0 | 0 | 0 |
+| bias_loop (deg) | 81.4 | 81.4 | 82.4 | 80.9 | 82.1 | 80.5 |
+| handover (LSB) | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0117 |
+
+With the first cut's PTAT DAC reference the trim LSB rows had failed at all
+six crossed corners (0.307 to 0.486 mV, trim bench on the schematic).
+
+### 3.5 Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy. The
+table gives the result of the same CI run.
+
+| Fault | Slip | Expected to fail | Result |
+|---|---|---|---|
+| comparator_inputs_swapped | Comparator inputs swapped in the top cell | function_tt | caught |
+| switch_gates_swapped | Gate labels of the two largest steering pairs swapped in the layout script | trim_carry | caught |
+| array_unit_wrong_group (`signoff/core.toml`) | One array unit typed into the wrong group | lvs | caught |
+| trim_groups_swapped (`signoff/core.toml`) | Steering controls of groups 16 and 32 swapped in the trim DAC schematic | lvs | caught |
+| trim_groups_swapped (`signoff/bertrim.toml`) | The same schematic patch | function_tt | missed, listed |
+| trim_groups_swapped_carry | The same schematic patch | trim_carry | missed, listed |
+
+The two misses patch `cells/trimdac.spice`, which the whole-circuit runs no
+longer simulate since the core comes from its extracted layout. They stay in
+the configuration as listed misses.
 
 ## 4. Use
 
@@ -109,11 +209,17 @@ make calibrate     # calibrated whole circuit at tt: offset before and after, co
 make test          # the test that CI runs (.ci/run installs packages, then runs it)
 ```
 
-`make calibrate` builds the logic's co-simulation library and runs the
-calibrate bench at tt. It prints `offset_pre_mv` (before trim, with the 13.5 mV
-test offset on INP), `offset_mv` (after calibration), `code` and `cycles`.
-`make test` lints and builds the logic, runs `signoff run` on
-`signoff/bertrim.toml` and prints `signoff/pending`.
+`make calibrate` builds the logic's co-simulation library and the core's
+layout, and runs the calibrate bench at tt. It prints `offset_pre_mv` (the
+amplifier's own offset before trim), `test_offset_mv` (the offset put on INP
+to reach the major carry), `offset_mv` (after calibration), `code` and
+`cycles`. `make test` lints and builds the logic, draws the core, runs the
+unit tests of the scripts, runs `signoff run` on `signoff/core.toml` and
+`signoff/bertrim.toml`, and prints `signoff/pending`.
+
+Two more targets are not run by CI. `make crossed` runs the short benches at
+the crossed corners, and `make plots` redraws `doc/core_layout.png` from the
+GDS with `layout/plot.py`.
 
 ## 5. Required tools
 
@@ -122,11 +228,14 @@ test offset on INP), `offset_mv` (after calibration), `code` and `cycles`.
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with XSPICE, d_cosim and its vlnggen script | All simulation |
 | Verilator 5 and g++ | Lint and the co-simulation library |
-| IHP SG13G2 kit under PDK_ROOT | Device models |
+| IHP SG13G2 kit under PDK_ROOT | Device models and PCells |
+| KLayout and its Python module (klayout) | Drawing the core, and the kit's DRC deck that signoff runs |
+| Magic and Netgen | Extraction and LVS, run by signoff |
 | GNU make, Python 3 | Build and scripts |
 
-`.ci/run` installs make, g++, perl and Python 3 from the distribution, checks
-that the other tools and the kit are present, and runs `make test`.
+`.ci/run` installs make, g++, perl and Python 3 from the distribution and the
+klayout module from PyPI where it is missing, checks that the other tools and
+the kit are present, and runs `make test`.
 
 ## 6. Calibration
 
@@ -145,18 +254,27 @@ done asserted.
 | Folder | Contents |
 |---|---|
 | cells/ | Subcircuits, one block per file |
+| layout/ | Layout script of the core and its picture writer |
 | rtl/ | Calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one per row, with the shared fixture |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, one per row, with the shared fixture, and the bias loop's command bench |
+| signoff/ | Sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
+| crossed/ | Configuration of the crossed-corner runs, kept out of CI |
+| tests/ | Unit tests of the scripts |
 | tests/faults/ | Planted faults, each a patch that is a deliberate test bug |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes and the core's layout picture |
 
 ## 8. Run times
 
-Measured on this machine (8 cores), with one thread for each ngspice run.
+The times below were measured on this machine (8 cores), with one thread for
+each ngspice run. The sum of run times adds the wall time of every deck run of
+the whole-circuit configuration in the CI run of section 3, planted faults
+included, read from the run folders' file times. The bias loop's command
+bench (under 1 s a run) is not in it.
 
-| Run | Wall time |
+| Run | Time |
 |---|---|
-| `.ci/run` on a clean clone, whole | 526 s |
-| One calibrate run at ss_cold (`signoff sim signoff/bertrim.toml calibrate --corner ss_cold --samples 0`) | 127 s |
-| One calibrate run at tt | 58 s |
+| `.ci/run` on a clean clone, whole | 522 s (the signoff runs 521 s) |
+| Sum of the run times of that CI run | 3645 s in 148 runs (calibrate 2237 s, trim 660 s, handover 497 s) |
+| One calibrate run at ss_cold, alone (`signoff sim signoff/bertrim.toml calibrate --corner ss_cold --samples 0`) | 110 s |
+| `signoff run signoff/core.toml` | 4 s |
+| `make crossed` | 151 s |

@@ -9,6 +9,6 @@ The two samples fail for different reasons. Sample 4 ends on code 1, and its off
 | 4 | 1 | 425 / 235 / -14 | 106 / -139 / -445 | 5.29 |
 | 8 | 3 | 1285 / 1241 / 1108 | 398 / 190 / -116 | 5.27 |
 
-No fix has been applied yet. The trim share of the drift is expected to go with the CTAT weight in the DAC reference, which holds the LSB flat over temperature. The untrimmed share belongs to the op-amp's input pair and mirror, and the DAC cannot correct it over temperature. The row is a stretch row and gates nothing.
+The trim share of the drift went with the CTAT share in the DAC reference, which holds the LSB flat over temperature (see the note on the PTAT DAC reference). The untrimmed share belongs to the op-amp's input pair and mirror, and the DAC cannot correct it over temperature. In the CI run of 15aec7f, with the flat LSB and the extracted core, the eight samples at tt gave 0.22 to 1.86 uV/C, so every sample met the 5 uV/C stretch row. The mismatch draws of that run are not those of the table above, because the circuit gained devices in between.
 
-Every figure in this note comes from the schematic, with estimated wire loads.
+The table comes from the schematic with estimated wire loads. The CI figures come from the whole circuit with the extracted core.
