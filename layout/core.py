@@ -158,6 +158,15 @@ def ptap(x, y, height):
     place("ptap1", {"w": "1u", "l": f"{height}u"}, x, y)
 
 
+def well_taps(left, right, y, height, rail):
+    """N-well taps at both ends of a PMOS row, joined by a Metal2 rail at height rail."""
+    ntap(left, y, height)
+    ntap(right, y, height)
+    hwire("m2", rail, left + 0.35, right + 0.65, 0.4)
+    via(left + 0.5, rail, 1, 2)
+    via(right + 0.5, rail, 1, 2)
+
+
 # ----------------------------------------------------------------------------
 # floorplan (um)
 # ----------------------------------------------------------------------------
@@ -209,15 +218,11 @@ PAIR_ROW = 15.8
 def tail(x, y):
     """XM5 100/2 and its cascode XM5C 50/1 in the VDD well; returns where TAIL leaves it."""
     well(x - 1.0, y - 1.0, x + 32.1, y + 13.5)
-    ntap(x, y, 12.5)
-    ntap(x + 30.3, y, 12.5)
+    well_taps(x, x + 30.3, y, 12.5, y + 2.0)
     source = Mos("pmosHV", 100, 2, 8, x + 2.5, y)
     cascode = Mos("pmosHV", 50, 1, 4, x + 23.0, y)
 
-    hwire("m2", y + 2.0, x + 0.35, x + 30.95, 0.4)
     source.join(range(0, 9, 2), y + 2.0)
-    via(x + 0.5, y + 2.0, 1, 2)
-    via(x + 30.8, y + 2.0, 1, 2)
     drop(x + 0.5, y + 2.0, "VDD")
 
     hwire("m2", y + 6.25, source.strips[1], cascode.strips[4], 0.4)
@@ -316,13 +321,9 @@ def second_stage(x, y, vss):
     via(SPINE["TRIMA"], y + 12.9, 2, 3)
 
     well(x + 7.5, y - 1.0, x + 29.1, y + 15.0)
-    ntap(x + 9.0, y, 13.5)
-    ntap(x + 27.1, y, 13.5)
+    well_taps(x + 9.0, x + 27.1, y, 13.5, y + 10.0)
     load = Mos("pmosHV", 135, 1, 10, x + 11.5, y)
-    hwire("m2", y + 10.0, x + 9.35, x + 27.75, 0.4)
     load.join(range(0, 11, 2), y + 10.0)
-    via(x + 9.5, y + 10.0, 1, 2)
-    via(x + 27.6, y + 10.0, 1, 2)
     drop(x + 27.6, y + 10.0, "VDD")
     load.tap_gate(load.gate(), load.gates[5], y + 14.4)
     drop(load.gates[5], y + 14.4, "PBIAS")
