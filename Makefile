@@ -4,6 +4,7 @@
 
 BUILD   := build
 COSIM   := $(BUILD)/cosim/sar_cal_cosim.so
+OSDI    := $(BUILD)/model/bertrim.osdi
 RTL     := rtl/sar_cal.sv rtl/sar_cal_cosim.v
 CONFIG  := signoff/bertrim.toml
 CONFIGS := signoff/core.toml signoff/bertrim.toml
@@ -13,7 +14,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all lint layout plots calibrate unit signoff crossed test clean
 
-all: lint $(COSIM) $(GDS)
+all: lint $(COSIM) $(OSDI) $(GDS)
 
 lint:
 	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
@@ -25,6 +26,11 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module sar_cal_cosim -Wall \
 	    $(abspath rtl/sar_cal_cosim.v) $(abspath rtl/sar_cal.sv)
 	test -s $(COSIM)
+
+# behavioural model
+$(OSDI): model/bertrim.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 # core layout, drawn with the kit's PCells
 layout: $(GDS)
@@ -45,7 +51,7 @@ unit:
 	python3 -m unittest discover -s tests
 
 # every configuration runs, and any that fails fails the target
-signoff: $(COSIM) $(GDS)
+signoff: $(COSIM) $(OSDI) $(GDS)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # short benches at the crossed corners, kept out of CI
