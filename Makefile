@@ -11,6 +11,7 @@ CONFIGS := signoff/core.toml signoff/bertrim.toml
 CROSSED := crossed/crossed.toml
 GDS     := $(BUILD)/layout/core.gds
 PYTHON_EXE ?= python3
+PYTHON     ?= python3
 
 .PHONY: all lint layout plots calibrate unit signoff crossed test clean
 
@@ -39,16 +40,17 @@ $(GDS): layout/core.py
 	mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/core.py $@
 
-# picture of the core layout for the documents, not run by CI
-plots: $(GDS)
+# pictures for the datasheet, not run by CI (needs matplotlib)
+plots: $(COSIM) $(OSDI) $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/core_layout.png
+	$(PYTHON) doc/plot_curves.py
 
 calibrate: $(COSIM) $(GDS)
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
 # tests of the measurement scripts
 unit:
-	python3 -m unittest discover -s tests
+	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and any that fails fails the target
 signoff: $(COSIM) $(OSDI) $(GDS)
