@@ -120,7 +120,6 @@ def offset_volts(units, model):
 # A positive offset drives OUT up in integrate mode, so the comparator is high,
 # SIGN is set and the DAC pulls OUT down. A positive code has SIGN high.
 def expected_code(case):
-
     # A stuck comparator always agrees with the sign it gave first, so every
     # trial is kept and the search ends at full scale with that sign.
     if case.comparator == "low":

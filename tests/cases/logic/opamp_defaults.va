@@ -1,3 +1,6 @@
+// ============================================================================
+// opamp_defaults.va -- model defaults with a known answer
+// ============================================================================
 module bertrim_cmp(inp, inn, out, dvdd, vss);
   parameter real vos    = 0.0;
   parameter real gm1    = 9.0;
