@@ -51,6 +51,8 @@ CASES = (
     Case("minus_0p45",    -0.45),
     Case("plus_0p55",      0.55),
     Case("minus_0p55",    -0.55),
+    Case("plus_0p95",      0.95),
+    Case("minus_0p95",    -0.95),
     Case("plus_21p45",    21.45),
     Case("minus_42p45",  -42.45),
     Case("plus_42p55",    42.55),

@@ -11,6 +11,6 @@ The logic bench sets each case by the model op-amp's own offset (vos), given in 
 
 The model's first stage delivers i1max tanh(gm1 vd / i1max), and the trim current is injected at its output node. The offset that n units of the DAC null is therefore (i1max / gm1) atanh(n iunit / i1max), which lies above n LSB by 0.04 LSB at 21.45 units, 0.34 LSB at 42.55 units and 1.09 LSB at 62.6 units. An offset of 62.6 small-signal LSB is nulled by 61.56 units, so the search correctly ended on 62. The logic was right and the case was not what its name said.
 
-The bench now converts the number of DAC units to vos through the same atanh, with gm1, iunit and i1max read from the defaults in model/bertrim.va and passed to the model explicitly. Each case therefore keeps its residual against the DAC steps that the logic actually takes, and its expected code is still the nearest code, saturating at 63. Small offsets are unchanged (one unit is 0.268658 mV against 0.268657 mV). With the fix all eighteen cases met (`signoff sim signoff/bertrim.toml logic --out build/sim_logic`).
+The bench now converts the number of DAC units to vos through the same atanh, with gm1, iunit and i1max read from the defaults in model/bertrim.va and passed to the model explicitly. Each case therefore keeps its residual against the DAC steps that the logic actually takes, and its expected code is still the nearest code, saturating at 63. Small offsets are unchanged (one unit is 0.268658 mV against 0.268657 mV). With the fix all eighteen cases of that run met, and the twenty of the later list (with plain 0.95 LSB of both signs) meet too (`signoff sim signoff/bertrim.toml logic --out build/sim_logic`).
 
 Every figure in this note comes from the behavioural model with its tt defaults.
