@@ -1,0 +1,41 @@
+# ============================================================================
+# config.mk -- OpenROAD flow settings of sar_cal on ihp-sg13g2
+# ============================================================================
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+
+# design
+export PLATFORM           = ihp-sg13g2
+export DESIGN_NAME        = sar_cal
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/sar_cal.sv
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# corners of the 1.08 to 1.32 V logic supply
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# floorplan
+export DIE_AREA      = 0 0 140 140
+export CORE_AREA     = 20 20 120 120
+export PLACE_DENSITY = 0.40
+export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
+
+# timing repair
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT    = 100
+
+# clock tree, repaired once the SDC has been read against it
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export CONSTRAINTS_SDC        = $(SDC_FILE)
+export POST_CTS_TCL           = $(FLOW_DIR)/cts.tcl
+
+# routing
+export FASTROUTE_TCL        = $(FLOW_DIR)/fastroute.tcl
+export FILL_CELLS           = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
