@@ -2,7 +2,7 @@
 # tracks.tcl -- routing tracks on the standard-cell grid
 # ============================================================================
 
-# Metal1 to Metal5 follow the cells' 0.48 um sites and 0.42 um pin rows,
+# Metal1 to Metal5 follow the 0.48 um sites and the 0.42 um grid of the rows,
 # because the platform's own pitches miss them and slow the router
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
