@@ -186,6 +186,7 @@ wrdata noise_out.dat onoise_spectrum
     axes.axvline(1e6, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_yticks([10, 15, 20, 30, 50, 100, 200])
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.grid(True, which="both", linewidth=0.3)
