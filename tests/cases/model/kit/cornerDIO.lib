@@ -1,0 +1,3 @@
+* small stand-in for a corner library without mismatch
+.LIB dio_tt
+.ENDL dio_tt
