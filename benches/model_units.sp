@@ -1,0 +1,20 @@
+bertrim model units -- trim DAC unit currents with mismatch
+* ============================================================================
+* model_units.sp -- unit currents of the trim DAC schematic, one seed
+* ============================================================================
+.include @HEADER@
+.include @NETLIST@
+
+Vvdd    vdd     0       dc {vdd}
+Xbias   vdd 0 pbias pcas pdac  bias
+
+* every cascode drain into its own sense source, at the bus voltage
+Vbus    bus     0       dc @BUS@
+@UNITS@
+
+.control
+set num_threads=1
+op
+print @CURRENTS@
+.endc
+.end
