@@ -36,7 +36,7 @@ EDGE         = 10e-9
 BIN_MV       = 0.02
 SPAN_MV      = 0.4
 TRIM_CODES   = [0, 1, 2, 4, 8, 16, 32, 63, -63, "half"]
-BUS_CODE     = 32
+LOAD_CODE    = 32
 
 FIGURES = ("bw_error_pct", "residual_worst_mv", "residual_sigma_mv", "unit_sigma_pct",
            "lsb_mv", "gbw_mhz", "bw_model_mhz", "bw_transistor_mhz", "draws",
@@ -153,7 +153,7 @@ def unit_array(text):
         if gate == "PCAS":
             node = f"u_{name}"
             lines.append(" ".join([name, node] + words[2:]))
-            lines.append(f"V{node} {node} bus dc 0")
+            lines.append(f"V{node} {node} load dc 0")
             units.append((name, drain.upper()))
         elif gate == "PDAC":
             lines.append(" ".join(words))
@@ -313,24 +313,27 @@ def trim(paths, folder, dvdd):
               "FIXTURE": paths["fixture"], "CODES": "\n".join(sources),
               "STOP": f"{stop:.4g}", "DATA": "trim.dat"}
     ngspice(folder, "trim", fill("model_trim.sp", values))
-    times, (out, inp, bus) = table(folder, "trim.dat", 3, False)
+    times, (out, inp, trima) = table(folder, "trim.dat", 3, False)
 
-    offsets, bus_voltage = {}, None
+    offsets, load_voltage = {}, None
     for window, code in enumerate(TRIM_CODES):
         moment = (window + 1) * HOLD - EDGE
         if moment > times[-1]:
             raise BenchError("the trim transient ended early")
         offsets[code] = 1000 * float(np.interp(moment, times, out - inp))
-        if code == BUS_CODE:
-            bus_voltage = float(np.interp(moment, times, bus))
-    return offsets, bus_voltage
+        if code == LOAD_CODE:
+            load_voltage = float(np.interp(moment, times, trima))
+    return offsets, load_voltage
 
 
-def units(paths, folder, bus_voltage):
+def units(paths, folder, load_voltage):
     """Unit current spread of the trim DAC with the kit's mismatch, one fixed seed."""
     # The units are read from the schematic. Extraction here is C only and the
     # kit's mismatch depends on W and L alone, so the extracted units draw the
     # same statistics, but their devices and source nodes are renumbered.
+    # Their drains are held at TRIMA, the nearest net that is labelled in the
+    # layout, because the cascodes make the unit current blind to the drop
+    # across the steering switches.
     seed = int(os.environ.get("SIGNOFF_SEED") or UNIT_SEED)
     with open(paths["header"]) as handle:
         header = mismatch_header(handle.read(), seed)
@@ -342,14 +345,12 @@ def units(paths, folder, bus_voltage):
         lines, cells = unit_array(handle.read())
     currents = " ".join(f"i(vu_{name})" for name, _ in cells)
     values = {"HEADER": header_path, "NETLIST": paths["netlist"],
-              "BUS": f"{bus_voltage:.6g}", "UNITS": "\n".join(lines), "CURRENTS": currents}
+              "LOAD": f"{load_voltage:.6g}", "UNITS": "\n".join(lines), "CURRENTS": currents}
     log = ngspice(folder, "units", fill("model_units.sp", values))
 
     found = fit.parse_figures(log, [f"i(vu_{name.lower()})" for name, _ in cells])
     unit = [found[f"i(vu_{name.lower()})"] for name, group in cells if group != "GH"]
-    half = [found[f"i(vu_{name.lower()})"] for name, group in cells if group == "GH"]
-    sigma = fit.unit_spread(unit)
-    return sigma, float(np.mean(unit)), half[0] / float(np.mean(unit))
+    return fit.unit_spread(unit), float(np.mean(unit))
 
 
 # ----------------------------------------------------------------------------
@@ -430,10 +431,10 @@ def run(header, netlist, folder):
     # transistors at the corner
     amp = amplifier(paths, folder)
     note("amplifier", start)
-    offsets, bus_voltage = trim(paths, folder, values["dvdd"])
+    offsets, load_voltage = trim(paths, folder, values["dvdd"])
     lsb_pos, lsb_neg, errors = fit.trim_weights(offsets)
     note("trim", start)
-    sigma, unit_mean, half_ratio = units(paths, folder, bus_voltage)
+    sigma, unit_mean = units(paths, folder, load_voltage)
     note("units", start)
 
     # The model has one unit current for both signs, so it takes the mean of

@@ -27,8 +27,8 @@ Vclkb   cmpclkb 0       dc {dvdd}
 
 .control
 set num_threads=1
-save out inp xdut.xcore.xdac_bus
+save out inp xdut.xcore.trima
 tran 1n @STOP@ 0 20n
-wrdata @DATA@ v(out) v(inp) v(xdut.xcore.xdac_bus)
+wrdata @DATA@ v(out) v(inp) v(xdut.xcore.trima)
 .endc
 .end

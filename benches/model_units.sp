@@ -8,8 +8,8 @@ bertrim model units -- trim DAC unit currents with mismatch
 Vvdd    vdd     0       dc {vdd}
 Xbias   vdd 0 pbias pcas pdac  bias
 
-* every cascode drain into its own sense source, at the bus voltage
-Vbus    bus     0       dc @BUS@
+* every cascode drain into its own sense source, held at TRIMA
+Vload   load    0       dc @LOAD@
 @UNITS@
 
 .control

@@ -439,7 +439,7 @@ class Netlists(unittest.TestCase):
             ".ends trimdac", "\n".join(f"XC9_{i:02d} G9 PCAS s9 VDD sg13_hv_pmos w=1u l=0.5u"
                                        for i in range(40)) + "\n.ends trimdac"))
         self.assertIn("XC1_01 u_XC1_01 PCAS s1_01 VDD sg13_hv_pmos w=1u l=0.5u", lines)
-        self.assertIn("Vu_XC1_01 u_XC1_01 bus dc 0", lines)
+        self.assertIn("Vu_XC1_01 u_XC1_01 load dc 0", lines)
         self.assertIn("XPH_2 h2 PDAC h1 VDD sg13_hv_pmos w=1u l=4u", lines)
         self.assertFalse(any(line.startswith("XS1") or line.startswith("XSA") for line in lines))
         self.assertIn(("XCH", "GH"), units)
