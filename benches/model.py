@@ -286,31 +286,30 @@ def amplifier(paths, folder):
             "gain_db": 20 * math.log10(abs(gain[0])), "pole1": pole1, "pole2": pole2}
 
 
-def trim(paths, folder, dvdd):
+def trim(paths, folder, vdd):
     """Follower offsets at the trim codes, one window each, in one transient."""
     pins = {}
     for code in TRIM_CODES:
         half = code == "half"
         magnitude = 0 if half else abs(code)
-        states = {f"trim{bit}": (magnitude >> bit) & 1 for bit in range(6)}
-        states["sign"] = 1 if half or code > 0 else 0
-        states["half"] = 1 if half else 0
+        states = {f"b{bit}": (magnitude >> bit) & 1 for bit in range(6)}
+        states["s"] = 1 if half or code > 0 else 0
+        states["h"] = 1 if half else 0
         for pin, state in states.items():
             pins.setdefault(pin, []).append(state)
-            complement = pin[:-1] + "b" + pin[-1] if pin.startswith("trim") else pin + "b"
+            complement = "b" + pin if pin.startswith("b") else pin + "b"
             pins.setdefault(complement, []).append(1 - state)
 
     sources = []
     for pin, states in pins.items():
-        points = [f"0 {states[0] * dvdd:.4g}"]
+        points = [f"0 {states[0] * vdd:.4g}"]
         for window in range(1, len(states)):
-            points.append(f"{window * HOLD:.4g} {states[window - 1] * dvdd:.4g}")
-            points.append(f"{window * HOLD + EDGE:.4g} {states[window] * dvdd:.4g}")
-        sources.append(f"V{pin:<7} {pin:<7} 0  pwl({' '.join(points)})")
+            points.append(f"{window * HOLD:.4g} {states[window - 1] * vdd:.4g}")
+            points.append(f"{window * HOLD + EDGE:.4g} {states[window] * vdd:.4g}")
+        sources.append(f"V{pin:<6} {pin:<6} 0  pwl({' '.join(points)})")
 
     stop = len(TRIM_CODES) * HOLD
-    values = {"HEADER": paths["header"], "NETLIST": paths["netlist"], "TOP": paths["top"],
-              "FIXTURE": paths["fixture"], "CODES": "\n".join(sources),
+    values = {"HEADER": paths["header"], "NETLIST": paths["netlist"], "CODES": "\n".join(sources),
               "STOP": f"{stop:.4g}", "DATA": "trim.dat"}
     ngspice(folder, "trim", fill("model_trim.sp", values))
     times, (out, inp, trima) = table(folder, "trim.dat", 3, False)
@@ -431,7 +430,7 @@ def run(header, netlist, folder):
     # transistors at the corner
     amp = amplifier(paths, folder)
     note("amplifier", start)
-    offsets, load_voltage = trim(paths, folder, values["dvdd"])
+    offsets, load_voltage = trim(paths, folder, values["vdd"])
     lsb_pos, lsb_neg, errors = fit.trim_weights(offsets)
     note("trim", start)
     sigma, unit_mean = units(paths, folder, load_voltage)

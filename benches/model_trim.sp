@@ -1,34 +1,41 @@
 bertrim model trim -- follower offset at each trim code
 * ============================================================================
-* model_trim.sp -- follower offset of the whole circuit, code by code
+* model_trim.sp -- core as a unity-gain follower, code by code
 * ============================================================================
 .include @HEADER@
 .include @NETLIST@
-.include @TOP@
-.include @FIXTURE@
 .option noopiter
 
-Vsense  outc    out     dc 0
-Vloop   inn     innc    dc 0
-Vin     in_src  0       dc {vdd/2}
+* supplies, VCM from 500 ohm and IN at VCM through the mixer's 200 ohm
+Vvdd    vdd     0       dc {vdd}
+Vcm     vcm_src 0       dc {vdd/2}
+Rcm     vcm_src vcm     500
+Rsrc    vcm_src in      200
+Csrc    in      0       1p
+Vinp    inp     vcm     dc 0
+Cload   out     0       2p
+
+* core with its reference and switches, wired as in the top cell
+Xbias   vdd 0 pbias pcas pdac  bias
+Xcore   vdd 0 inp inn out pbias pcas pdac
++       b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 h hb s sb  core
+Xsw     vdd 0 in out inn vcm norm normb short shortb rst rstb  switches
 
 * reset mode, so OUT minus INP is the offset of the unity-gain follower
 Vnorm   norm    0       dc 0
-Vnormb  normb   0       dc {dvdd}
+Vnormb  normb   0       dc {vdd}
 Vshort  short   0       dc 0
-Vshortb shortb  0       dc {dvdd}
-Vrst    rst     0       dc {dvdd}
+Vshortb shortb  0       dc {vdd}
+Vrst    rst     0       dc {vdd}
 Vrstb   rstb    0       dc 0
-Vclk    cmpclk  0       dc 0
-Vclkb   cmpclkb 0       dc {dvdd}
 
-* one code in each window
+* one code in each window, at the level shifters' output levels
 @CODES@
 
 .control
 set num_threads=1
-save out inp xdut.xcore.trima
+save out inp xcore.trima
 tran 1n @STOP@ 0 20n
-wrdata @DATA@ v(out) v(inp) v(xdut.xcore.trima)
+wrdata @DATA@ v(out) v(inp) v(xcore.trima)
 .endc
 .end
