@@ -462,6 +462,10 @@ def run(header, netlist, folder):
     worst, spread = fit.residual_statistics(residuals)
     note("calibration draws", start)
 
+    with open(os.path.join(folder, "model_parameters.csv"), "w") as handle:
+        handle.write("name,value\n")
+        for name in ("gm1", "r1", "c1", "cc", "rz", "gm2", "r2", "cout", "iunit") + tuple(errors):
+            handle.write(f"{name},{nominal[name]:.6g}\n")
     with open(os.path.join(folder, "residual_histogram.csv"), "w") as handle:
         handle.write("low_mv,high_mv,count\n")
         for low, high, count in fit.histogram(residuals, BIN_MV, SPAN_MV):

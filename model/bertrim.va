@@ -18,21 +18,23 @@ module bertrim_opamp(vdd, vss, inp, inn, out, b5, b4, b3, b2, b1, b0, sgn, hlf);
   electrical vdd, vss, inp, inn, out, b5, b4, b3, b2, b1, b0, sgn, hlf;
   electrical n1, nz;
 
-  // first stage
-  parameter real gm1     = 0.67m   from (0:inf);
-  parameter real r1      = 210k    from (0:inf);
-  parameter real c1      = 0.3p    from [0:inf);
-  parameter real i1max   = 50u     from (0:inf);
+  // Defaults are the model bench's fit at tt on the extracted core.
+
+  // first stage, i1max the tail current
+  parameter real gm1     = 0.618m  from (0:inf);
+  parameter real r1      = 248k    from (0:inf);
+  parameter real c1      = 0.594p  from [0:inf);
+  parameter real i1max   = 100u    from (0:inf);
   parameter real vos     = 0.0;
 
   // compensation
-  parameter real cc      = 1.64p   from (0:inf);
-  parameter real rz      = 2.1k    from [0:inf);
+  parameter real cc      = 1.639p  from (0:inf);
+  parameter real rz      = 2.125k  from [0:inf);
 
   // second stage and output
-  parameter real gm2     = 1.7m    from (0:inf);
-  parameter real r2      = 30k     from (0:inf);
-  parameter real cout    = 0.2p    from [0:inf);
+  parameter real gm2     = 1.687m  from (0:inf);
+  parameter real r2      = 66.9k   from (0:inf);
+  parameter real cout    = 0.0     from [0:inf);
   parameter real i2max   = 300u    from (0:inf);
   parameter real vmargin = 0.15    from [0:inf);
   parameter real vn1max  = 1.0     from (0:inf);
@@ -40,7 +42,7 @@ module bertrim_opamp(vdd, vss, inp, inn, out, b5, b4, b3, b2, b1, b0, sgn, hlf);
   parameter real vsoft   = 10m     from (0:inf);
 
   // trim DAC: unit current and the relative error of each group
-  parameter real iunit   = 0.18u   from [0:inf);
+  parameter real iunit   = 0.168u  from [0:inf);
   parameter real e5      = 0.0;
   parameter real e4      = 0.0;
   parameter real e3      = 0.0;
