@@ -17,26 +17,26 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import model_fit as fit  # noqa: E402
 
-NGSPICE      = "ngspice"
-OPENVAF      = "openvaf"
-SOURCE       = os.path.join(ROOT, "model", "bertrim.va")
-COSIM        = os.path.join(ROOT, "build", "cosim", "sar_cal_cosim.so")
-TOP          = os.path.join(ROOT, "cells", "bertrim.spice")
-FIXTURE      = os.path.join(HERE, "fixture.spice")
-CONTROLS     = os.path.join(HERE, "controls.spice")
-TRIMDAC      = os.path.join(ROOT, "cells", "trimdac.spice")
+NGSPICE       = "ngspice"
+OPENVAF       = "openvaf"
+SOURCE        = os.path.join(ROOT, "model", "bertrim.va")
+COSIM         = os.path.join(ROOT, "build", "cosim", "sar_cal_cosim.so")
+TOP           = os.path.join(ROOT, "cells", "bertrim.spice")
+FIXTURE       = os.path.join(HERE, "fixture.spice")
+CONTROLS      = os.path.join(HERE, "controls.spice")
+TRIMDAC       = os.path.join(ROOT, "cells", "trimdac.spice")
 MODEL_FIXTURE = os.path.join(HERE, "model_fixture.spice")
 
-DRAWS        = 300
-UNIT_SEED    = 1          # kit mismatch seed of the unit-array run
-CMP_SIGMA    = 0.9e-3     # comparator random offset, whole comparator
-OFFSET_SPAN  = 62.5       # own offsets spread over this many LSB of either sign
-HOLD         = 800e-9     # time at each trim code
-EDGE         = 10e-9
-BIN_MV       = 0.02
-SPAN_MV      = 0.4
-TRIM_CODES   = [0, 1, 2, 4, 8, 16, 32, 63, -63, "half"]
-LOAD_CODE    = 32
+DRAWS         = 300
+UNIT_SEED     = 1          # kit mismatch seed of the unit-array run
+CMP_SIGMA     = 0.9e-3     # whole comparator, 0.88 mV over 60 seeds at tt
+OFFSET_SPAN   = 62.5       # own offsets over this many LSB of either sign
+HOLD          = 800e-9     # time at each trim code
+EDGE          = 10e-9
+BIN_MV        = 0.02
+SPAN_MV       = 0.4
+TRIM_CODES    = [0, 1, 2, 4, 8, 16, 32, 63, -63, "half"]
+LOAD_CODE     = 32
 
 FIGURES = ("bw_error_pct", "residual_worst_mv", "residual_sigma_mv", "unit_sigma_pct",
            "lsb_mv", "gbw_mhz", "bw_model_mhz", "bw_transistor_mhz", "draws",
@@ -215,7 +215,7 @@ def ngspice(folder, name, text):
         raise BenchError(f"ngspice exited with status {result.returncode}, see {log}")
     errors = [line.strip() for line in output.splitlines()
               if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
-              or "failed!" in line or "timestep too small" in line]
+              or "failed!" in line or "timestep too small" in line.lower()]
     if errors:
         raise BenchError(f"ngspice reported '{errors[0]}', see {log}")
     return output
@@ -251,7 +251,8 @@ def amplifier(paths, folder):
     # The inductor closes the loop at DC only, so the operating point is the
     # closed-loop one. Copies of the Miller capacitor and nulling resistor, with
     # the core's own parameters, give their values at the corner.
-    capacitor, resistor = miller_devices(open(paths["netlist"]).read())
+    with open(paths["netlist"]) as handle:
+        capacitor, resistor = miller_devices(handle.read())
     loop = "\n".join([
         "Lbreak  inn     innc    1e9",
         "Cdrive  innc    drive   1",
