@@ -1,3 +1,5 @@
-* small stand-in for a corner library without mismatch
+* ============================================================================
+* cornerDIO.lib -- a corner library without mismatch, for tests
+* ============================================================================
 .LIB dio_tt
 .ENDL dio_tt

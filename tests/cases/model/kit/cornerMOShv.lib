@@ -1,4 +1,6 @@
-* small stand-in for a corner library: section names only
+* ============================================================================
+* cornerMOShv.lib -- section names of a corner library, for tests
+* ============================================================================
 .LIB mos_tt
 .ENDL mos_tt
 .LIB mos_tt_mismatch
