@@ -11,7 +11,7 @@
 * fold a group into one line with m, which would share a single draw.
 
 * group 5, 32 units
-XP5_01   s5_01  PDAC  VDD    VDD  sg13_hv_pmos  w=1u   l=4u    as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L 1/4: about 1 % sigma at 0.17 uA
+XP5_01   s5_01  PDAC  VDD    VDD  sg13_hv_pmos  w=1u   l=4u    as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L 1/4: 1.7 % sigma at 0.17 uA (seeded model bench, tt)
 XC5_01   G5     PCAS  s5_01  VDD  sg13_hv_pmos  w=1u   l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; full current down to 1.05 V of PCAS headroom
 XP5_02   s5_02  PDAC  VDD    VDD  sg13_hv_pmos  w=1u   l=4u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC5_02   G5     PCAS  s5_02  VDD  sg13_hv_pmos  w=1u   l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
