@@ -36,9 +36,11 @@ $(OSDI): model/bertrim.va
 # core layout, drawn with the kit's PCells
 layout: $(GDS)
 
+# The kit's PCell library writes and deletes fixed file names in the temporary
+# folder, so two layout builds at once (planted faults) need their own.
 $(GDS): layout/core.py
-	mkdir -p $(BUILD)/layout
-	$(PYTHON_EXE) layout/core.py $@
+	mkdir -p $(BUILD)/layout/tmp
+	TMPDIR=$(abspath $(BUILD)/layout/tmp) $(PYTHON_EXE) layout/core.py $@
 
 # pictures for the datasheet, not run by CI (needs matplotlib)
 plots: $(COSIM) $(OSDI) $(GDS)
