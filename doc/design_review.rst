@@ -13,9 +13,8 @@ The plan was reviewed before design work by readers who had no part in it.
 Each finding below is a failing case worked through the plan, the fix that the
 design carries, and the test or run that covers it. The figures of the failing
 cases were calculated from the plan, not simulated. The figures in the last
-column come from the schematic, in the runs named there or in the README's
-results. A cover that is not built
-yet names its row in ``signoff/pending``.
+column come from the runs named there or in the datasheet, whose section 5
+marks each figure as model, schematic or extraction.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +32,10 @@ yet names its row in ``signoff/pending``.
      - One rounding decision after the six bits with the half-unit cell H
        added to the trial; code k becomes k + 1 when the residual keeps its
        sign (``rtl/sar_cal.sv``).
-     - ``calibrate`` with 8 samples at every corner (row offset_cal_mismatch).
-       Logic-bench cases at 0.45, 0.55 and 0.95 LSB and the model's residual
-       are pending (``logic_bench``, ``model``).
+     - ``calibrate`` with 8 samples at every corner (row offset_cal_mismatch),
+       the logic bench's cases at 0.45, 0.55 and 0.95 LSB of both signs (row
+       logic_bench), and the model's residual over 300 draws per corner
+       (project row model_residual).
    * - DR2
      - With a PTAT LSB of 0.30 mV at 27 C, ss_cold gives 0.233 mV and a range
        of 14.7 mV against 15 mV.
@@ -70,7 +70,9 @@ yet names its row in ``signoff/pending``.
      - serious
      - The model's command writes a header with the mismatch sections and a
        fixed seed for its unit-array run.
-     - Pending (``model``).
+     - ``model`` prints the unit sigma of a seeded run of the 63 units (1.42
+       to 1.98 %, datasheet section 8.2), and its mean unit current agrees
+       with the fitted unit current within 2.5 % at every corner.
    * - DR7
      - A calibration fault drives the code to full scale while the gain stays
        at 20 dB, so a gain row at tt passes.

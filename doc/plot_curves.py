@@ -35,10 +35,13 @@ class PlotError(Exception):
 # bench decks
 # ----------------------------------------------------------------------------
 
+def sim_command(bench, corner, out):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
+
+
 def bench_deck(bench):
     out = os.path.join(WORK, bench)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", "0", "--out", out]
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run(sim_command(bench, CORNER, out), capture_output=True, text=True)
     if result.returncode != 0:
         raise PlotError(f"signoff sim {bench} failed:\n{result.stdout}{result.stderr}")
     deck = os.path.join(out, "spec", bench, CORNER, "run.sp")
@@ -237,7 +240,21 @@ end
 # model residual histogram
 # ----------------------------------------------------------------------------
 
-def plot_histogram(paths):
+def plot_histogram(corners=("tt", "ss_cold", "ff_hot")):
+    # one model run per corner, side by side, each in its own folder
+    runs = []
+    for corner in corners:
+        out = os.path.join(WORK, f"model_{corner}")
+        log = open(os.path.join(WORK, f"model_{corner}.log"), "w")
+        runs.append((corner, out, log, subprocess.Popen(sim_command("model", corner, out),
+                                                        stdout=log, stderr=subprocess.STDOUT)))
+    paths = []
+    for corner, out, log, process in runs:
+        if process.wait() != 0:
+            raise PlotError(f"signoff sim model at {corner} failed, see {log.name}")
+        log.close()
+        paths.append((corner, os.path.join(out, "spec", "model", corner, "residual_histogram.csv")))
+
     figure, axes = plt.subplots(figsize=FIGSIZE)
     for corner, path in paths:
         if not os.path.isfile(path):
@@ -246,10 +263,9 @@ def plot_histogram(paths):
             rows = list(csv.DictReader(handle))
         if not rows:
             raise PlotError(f"{path} is empty")
-        centres = [0.5 * (float(r["low_mv"]) + float(r["high_mv"])) for r in rows]
-        widths = [float(r["high_mv"]) - float(r["low_mv"]) for r in rows]
+        edges = [float(r["low_mv"]) for r in rows] + [float(rows[-1]["high_mv"])]
         counts = [int(r["count"]) for r in rows]
-        axes.bar(centres, counts, width=widths, alpha=0.5, label=corner)
+        axes.stairs(counts, edges, linewidth=1.0, label=corner)
     axes.axvline(0.4, color="grey", linewidth=0.5, linestyle="--")
     axes.axvline(-0.4, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("residual input offset (mV)")
@@ -264,10 +280,12 @@ PLOTS = {
     "response":    plot_response,
     "noise":       plot_noise,
     "trim":        plot_trim,
+    "histogram":   plot_histogram,
 }
 
 
 def main(names):
+    os.makedirs(WORK, exist_ok=True)
     for name in names or PLOTS:
         if name not in PLOTS:
             raise PlotError(f"unknown plot {name}")
