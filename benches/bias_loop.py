@@ -8,6 +8,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_text import SpiceTextError, extract_subcircuit  # noqa: E402
+import spice_text  # noqa: E402
+
 SUBCIRCUIT = "bias"
 BROKEN     = "bias_break"
 FOLLOWER   = "XMN6"
@@ -17,52 +21,12 @@ FIGURES    = ("pm_deg", "ugf_mhz")
 NGSPICE    = "ngspice"
 
 
-class BenchError(Exception):
-    pass
+BenchError = SpiceTextError
 
 
 # ----------------------------------------------------------------------------
 # netlist copy with the loop broken
 # ----------------------------------------------------------------------------
-
-def strip_comment(line):
-    line = line.split(";", 1)[0]
-    return re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("*"):
-            continue
-        line = strip_comment(raw).strip()
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError("continuation line without a line to continue")
-            lines[-1] += " " + line[1:].strip()
-        elif line:
-            lines.append(line)
-    return lines
-
-
-def extract_subcircuit(text, name):
-    body = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if body is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-                body = [line]
-            continue
-        if keyword == ".subckt":
-            raise BenchError(f"subcircuit {name} holds a nested .subckt")
-        body.append(line)
-        if keyword == ".ends":
-            return body
-    if body is None:
-        raise BenchError(f"no subcircuit {name} in the netlist")
-    raise BenchError(f"subcircuit {name} has no .ends")
-
 
 def break_loop(body):
     header = body[0].split()
@@ -145,19 +109,7 @@ def parse_figures(log):
               if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
     if errors:
         raise BenchError("ngspice reported: " + errors[0])
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"{name} printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {found[0]}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite: {found[0]}")
-        figures[name] = value
-    return figures
+    return spice_text.parse_figures(log, FIGURES)
 
 
 # ----------------------------------------------------------------------------

@@ -16,6 +16,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import model_fit as fit  # noqa: E402
+from spice_text import SpiceTextError, extract_subcircuit, logical_lines  # noqa: E402
 
 NGSPICE       = "ngspice"
 OPENVAF       = "openvaf"
@@ -44,47 +45,16 @@ FIGURES = ("bw_error_pct", "residual_worst_mv", "residual_sigma_mv", "unit_sigma
            "carry_draws", "run_time_s")
 
 
-class BenchError(Exception):
-    pass
+BenchError = SpiceTextError
 
 
 # ----------------------------------------------------------------------------
 # netlist text
 # ----------------------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("*"):
-            continue
-        line = raw.split(";", 1)[0]
-        line = re.split(r"\s\$", line, maxsplit=1)[0].strip()
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError("continuation line without a line to continue")
-            lines[-1] += " " + line[1:].strip()
-        elif line:
-            lines.append(line)
-    return lines
-
-
-def subcircuit(lines, name):
-    body = None
-    for line in lines:
-        keyword = line.split()[0].lower()
-        if body is None:
-            if keyword == ".subckt" and line.split()[1].lower() == name:
-                body = [line]
-            continue
-        body.append(line)
-        if keyword == ".ends":
-            return body
-    raise BenchError(f"no complete subcircuit {name}")
-
-
 def probe_top(text):
     """The top cell with the core's INN and OUT brought out apart from the switches'."""
-    body = subcircuit(logical_lines(text), "bertrim")
+    body = extract_subcircuit(text, "bertrim")
     copy = []
     cores = 0
     for line in body:
@@ -127,7 +97,7 @@ def probe_fixture(text):
 
 def miller_devices(netlist_text):
     """Parameters of the core's only cap_cmim and only rppd."""
-    body = subcircuit(logical_lines(netlist_text), "core")
+    body = extract_subcircuit(netlist_text, "core")
     found = {"cap_cmim": [], "rppd": []}
     for line in body[1:-1]:
         words = line.split()
@@ -143,7 +113,7 @@ def miller_devices(netlist_text):
 
 def unit_array(text):
     """Unit sources of the trim DAC schematic, each cascode drain on its own node."""
-    body = subcircuit(logical_lines(text), "trimdac")
+    body = extract_subcircuit(text, "trimdac")
     lines, units = [], []
     for line in body[1:-1]:
         words = line.split()

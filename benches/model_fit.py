@@ -2,9 +2,14 @@
 # model_fit.py -- fits and statistics of the model bench
 # ============================================================================
 import math
+import os
 import re
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice_text  # noqa: E402
 
 
 class FitError(Exception):
@@ -51,19 +56,7 @@ def read_table(text, vectors, complex_values):
 
 def parse_figures(log, names):
     """Values of 'name = number' lines, each printed exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise FitError(f"{name} printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise FitError(f"{name} is not a number: '{found[0]}'") from None
-        if not math.isfinite(value):
-            raise FitError(f"{name} is not finite: {found[0]}")
-        values[name] = value
-    return values
+    return spice_text.parse_figures(log, names, FitError)
 
 
 # ----------------------------------------------------------------------------

@@ -929,8 +929,9 @@ the calibrate bench. The results are given below.
 
 The worst residual stays near half an LSB (0.136 mV at tt), so the rounding
 decision and the DAC's matching leave the limit of 0.4 mV with more than a
-factor of 2 to spare. The run times were taken inside the CI-like run, with
-other benches sharing the machine, each model run on one thread. Figure 5
+factor of 2 to spare. The run times were taken in that run, with other
+benches sharing the machine, each model run on one thread. Run alone at tt,
+the bench took 128 s and printed the same figures. Figure 5
 shows the distribution at the three corners, from ``make plots``.
 
 .. figure:: model_residual.png

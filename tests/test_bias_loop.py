@@ -134,7 +134,7 @@ class Figures(unittest.TestCase):
             bias_loop.parse_figures(LOG.replace("pm_deg = 81.8706\n", ""))
 
     def test_empty_figure(self):
-        with self.assertRaisesRegex(bias_loop.BenchError, "ugf_mhz printed 0 times"):
+        with self.assertRaisesRegex(bias_loop.BenchError, "ugf_mhz is not a number"):
             bias_loop.parse_figures(LOG.replace("ugf_mhz = 4.81571", "ugf_mhz = "))
 
     def test_garbled_figure(self):
