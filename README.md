@@ -160,7 +160,7 @@ folders' file times.
 | Sum of the run times of that run | 15262 s in 136 runs (calibrate 8088 s, handover 1952 s, the fault trim_groups_swapped_carry 1467 s, trim 862 s, the fault array_unit_group3_as_group4 701 s, model 456 s) |
 | One calibrate run at ss_cold, alone (`signoff sim signoff/bertrim.toml calibrate --corner ss_cold --samples 0`) | 364 s |
 | One model run per corner, beside the other benches | 149 to 153 s |
-| One model run at tt, alone (`signoff sim signoff/bertrim.toml model --corner tt`, commit after 0a42b20) | 128 s |
+| One model run at tt, alone (`signoff sim signoff/bertrim.toml model --corner tt`, tree of commit 7b48de7) | 128 s |
 | The flow bench, two threads | 130 s |
 | The logic bench | 17 s |
 
