@@ -1059,7 +1059,7 @@ results of the run of 6aca8ed are given below.
    * - switch_gates_swapped
      - Gates of the two largest steering pairs swapped in the layout script
      - trim_carry
-     - build failed in that run, see below
+     - caught, 29.8 to 30.1 LSB in the CI run of 6e522f6
    * - array_unit_group3_as_group4
      - One unit of group 8 typed into group 16 in the layout's array table
      - model_residual
@@ -1088,9 +1088,11 @@ results of the run of 6aca8ed are given below.
 In the run of 6aca8ed the layout build of switch_gates_swapped failed, because
 two planted layout faults built side by side and the kit's PCell library wrote
 the same temporary file (``doc/notes/layout-pcell-temp-race.md``). The layout
-build now has its own temporary folder. The patched copy, built alone with that
-change, gave a step of 29.99 LSB at the major carry at tt (``signoff sim
-signoff/bertrim.toml trim --corner tt``), against the row's 0.5 LSB.
+build now has its own temporary folder. In the CI run of commit 6e522f6
+(``.ci/run`` on a clean clone), which gave the same figure for every row as the
+run of 6aca8ed, the fault was caught at every corner and sample, with steps of
+29.8 to 30.1 LSB at the major carry against the row's 0.5 LSB. The other
+results of that CI run equal those in the table.
 
 The two misses patch ``cells/trimdac.spice``, which the whole-circuit runs do
 not simulate, because they take the core from its extracted layout. The same

@@ -83,7 +83,10 @@ maximum for every row, and sections 8 and 9 the model and the logic.
 | flow_route | 0 | 0 | logic |
 
 `signoff/pending` holds only the two planted-fault misses that the datasheet
-describes in section 11.
+describes in section 11. The CI run of commit 6e522f6 (`.ci/run` on a clean
+clone) gave the same figure for every row, SIGNOFF PASS for
+`signoff/core.toml`, and SIGNOFF OPEN for `signoff/bertrim.toml` with only
+those two misses open.
 
 ### 3.2 Extracted core against its schematic
 
@@ -156,6 +159,8 @@ folders' file times.
 
 | Run | Time |
 |---|---|
+| `.ci/run` on a clean clone of commit 6e522f6, empty HOME, whole | 2782 s (exit 0) |
+| Sum of the run times of that CI run | 18964 s in 160 runs (calibrate 8677 s, handover 2491 s, the faults trim_groups_swapped_carry 1744 s and switch_gates_swapped 1662 s, trim 1148 s) |
 | `make signoff` on commit 6aca8ed, whole (both configurations) | 2386 s |
 | Sum of the run times of that run | 15262 s in 136 runs (calibrate 8088 s, handover 1952 s, the fault trim_groups_swapped_carry 1467 s, trim 862 s, the fault array_unit_group3_as_group4 701 s, model 456 s) |
 | One calibrate run at ss_cold, alone (`signoff sim signoff/bertrim.toml calibrate --corner ss_cold --samples 0`) | 364 s |
@@ -164,11 +169,12 @@ folders' file times.
 | The flow bench, two threads | 130 s |
 | The logic bench | 17 s |
 
-The run misses the aim of 30 minutes for CI. The decks of the whole circuit
+Both runs miss the aim of 30 minutes for CI. The decks of the whole circuit
 are the same as in the previous revision, whose CI run took 522 s and whose
 calibrate run at ss_cold took 110 s alone, so the machine itself ran about
 three times slower on 2026-12-20 (a plain Python loop of 10 million additions
 took 2.1 s). The model, logic and flow benches with their two faults add
-about 1300 s to the sum of run times. In that run the fault
+about 1300 s to the sum of run times. In the run of 6aca8ed the fault
 switch_gates_swapped did not simulate, because its layout build failed
-(doc/notes/layout-pcell-temp-race.md), so a whole run adds its 24 trim runs.
+(doc/notes/layout-pcell-temp-race.md). The CI run of 6e522f6 simulated it, and
+gave the same figure for every row as the run of 6aca8ed.
