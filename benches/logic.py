@@ -111,7 +111,7 @@ def lsb_volts(model):
 
 # The first stage of the model is a tanh of gm1 times its input, limited to
 # i1max, so the offset that n units of the DAC null grows as atanh. It is n LSB
-# for a small code and 1.8 % more at full scale with the tt defaults.
+# for a small code and 0.4 % more at full scale with the tt defaults.
 def offset_volts(units, model):
     ratio = units * model["iunit"] / model["i1max"]
     if abs(ratio) >= 1:

@@ -13,4 +13,4 @@ The model's first stage delivers i1max tanh(gm1 vd / i1max), and the trim curren
 
 The bench now converts the number of DAC units to vos through the same atanh, with gm1, iunit and i1max read from the defaults in model/bertrim.va and passed to the model explicitly. Each case therefore keeps its residual against the DAC steps that the logic actually takes, and its expected code is still the nearest code, saturating at 63. Small offsets are unchanged (one unit is 0.268658 mV against 0.268657 mV). With the fix all eighteen cases of that run met, and the twenty of the later list (with plain 0.95 LSB of both signs) meet too (`signoff sim signoff/bertrim.toml logic --out build/sim_logic`).
 
-Every figure in this note comes from the behavioural model with its tt defaults.
+Every figure in this note comes from the behavioural model with the tt defaults it had then (i1max 50 uA, iunit 0.18 uA). The defaults fitted later (i1max 100 uA, the tail current) compress far less, 0.4 % at full scale, and the bench follows them because it reads the defaults from model/bertrim.va.
