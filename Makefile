@@ -3,9 +3,9 @@
 # ============================================================================
 
 BUILD   := build
-COSIM   := $(BUILD)/cosim/sar_cal_cosim.so
+COSIM   := $(BUILD)/cosim/bertrim_ctrl_cosim.so
 OSDI    := $(BUILD)/model/bertrim.osdi
-RTL     := rtl/sar_cal.sv rtl/sar_cal_cosim.v
+RTL     := rtl/bertrim_ctrl_cosim.v rtl/bertrim_ctrl.sv rtl/sar_cal.sv rtl/mode_ctrl.sv
 CONFIG  := signoff/bertrim.toml
 CONFIGS := signoff/core.toml signoff/bertrim.toml
 CROSSED := crossed/crossed.toml
@@ -18,14 +18,15 @@ PYTHON     ?= python3
 all: lint $(COSIM) $(OSDI) $(GDS)
 
 lint:
-	verilator --lint-only -Wall --top-module sar_cal_cosim $(RTL)
+	verilator --lint-only -Wall --top-module bertrim_ctrl_cosim $(RTL)
 
-# vlnggen quits with status 0 even when Verilator fails, so the library is checked
+# vlnggen quits with status 0 even when Verilator fails, so the library is
+# checked. It names the library after the first .v file.
 $(COSIM): $(RTL)
 	rm -rf $(BUILD)/cosim
 	mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module sar_cal_cosim -Wall \
-	    $(abspath rtl/sar_cal_cosim.v) $(abspath rtl/sar_cal.sv)
+	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module bertrim_ctrl_cosim -Wall \
+	    $(abspath $(RTL))
 	test -s $(COSIM)
 
 # behavioural model

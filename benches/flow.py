@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# flow.py -- routed sar_cal: slack and router violations
+# flow.py -- routed bertrim_ctrl: slack and router violations
 # ============================================================================
 import json
 import os
@@ -12,7 +12,7 @@ import time
 
 CONFIG   = "flow/config.mk"
 PLATFORM = "ihp-sg13g2"
-DESIGN   = "sar_cal"
+DESIGN   = "bertrim_ctrl"
 VARIANT  = "base"
 CORNERS  = ("slow", "fast")
 CORES    = 2

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# logic.py -- sar_cal around the model, and its reset test
+# logic.py -- bertrim_ctrl around the model, and its reset test
 # ============================================================================
 import math
 import os
@@ -12,8 +12,9 @@ from dataclasses import dataclass
 ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK        = os.path.join("benches", "logic_model.sp")
 MODEL       = os.path.join("model", "bertrim.va")
-TESTBENCH   = os.path.join("benches", "sar_cal_reset_tb.sv")
-RTL         = os.path.join("rtl", "sar_cal.sv")
+TESTBENCH   = os.path.join("benches", "bertrim_ctrl_reset_tb.sv")
+RTL         = tuple(os.path.join("rtl", name)
+                    for name in ("bertrim_ctrl.sv", "sar_cal.sv", "mode_ctrl.sv"))
 WAVES       = "logic_waves.txt"
 NGSPICE     = "ngspice"
 
@@ -25,12 +26,21 @@ LIMIT_CYCLES = 200
 HOLD_CYCLES  = 10
 LOW_CYCLES   = 5
 EDGE         = 2e-9
+FOLLOW       = 10e-9
 FULL_SCALE   = 63
 STUCK_VOS    = 10.0
+SPEC_GAIN    = 0b01
+
+# Done follows on the 133rd rising clock edge after the release, and the
+# first edge comes half a cycle after the bench's release at 1 us.
+SEARCH_CYCLES = 132.5
+CYCLE_ERROR   = 0.05
 
 OPAMP_PARAMETERS = ("gm1", "iunit", "i1max")
-SIGNALS = ("rstn", "done", "norm", "short", "rst", "half", "cmpclk",
-           "sign", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+TAPS = ("tap5", "tap10", "tap20", "tap40")
+SIGNALS = ("rstn", "gain1", "gain0", "done", "saturated", "norm", "short", "rst",
+           "half", "cmpclk", "sign", "trim5", "trim4", "trim3", "trim2", "trim1",
+           "trim0") + tuple(name for tap in TAPS for name in (tap, tap.replace("tap", "tapb")))
 
 
 class BenchError(Exception):
@@ -43,9 +53,13 @@ class Case:
     units: float
     comparator: str = "live"
     reset_cycle: float | None = None
+    gain: int = SPEC_GAIN
+    gain_changes: tuple = ()
 
 
-# offsets in LSB of the model's DAC
+# Offsets are in LSB of the model's DAC. GAIN changes are given as (cycles
+# after the first release, setting), a tenth of a cycle after a rising clock
+# edge, so that taps waiting for a clock would lag by most of a cycle.
 CASES = (
     Case("plus_0p45",      0.45),
     Case("minus_0p45",    -0.45),
@@ -53,20 +67,21 @@ CASES = (
     Case("minus_0p55",    -0.55),
     Case("plus_0p95",      0.95),
     Case("minus_0p95",    -0.95),
-    Case("plus_21p45",    21.45),
-    Case("minus_42p45",  -42.45),
+    Case("plus_21p45",    21.45, gain=0b00),
+    Case("minus_42p45",  -42.45, gain=0b10),
     Case("plus_42p55",    42.55),
     Case("minus_21p55",  -21.55),
-    Case("plus_31p95",    31.95),
-    Case("minus_14p95",  -14.95),
+    Case("plus_31p95",    31.95, gain=0b00, gain_changes=((60.6, 0b11), (150.6, 0b01))),
+    Case("minus_14p95",  -14.95, gain=0b10, gain_changes=((60.6, 0b01), (150.6, 0b00))),
     Case("zero",           0.0),
     Case("plus_62p6",     62.6),
     Case("minus_62p6",   -62.6),
     Case("plus_70",       70.0),
-    Case("minus_70",     -70.0),
+    Case("minus_70",     -70.0, gain=0b11),
     Case("comparator_low",   20.3, comparator="low"),
     Case("comparator_high", -20.3, comparator="high"),
     Case("reset_mid_search", -37.55, reset_cycle=60.5),
+    Case("reset_after_saturation", 70.0, reset_cycle=150.6),
 )
 
 
@@ -135,6 +150,32 @@ def expected_code(case):
     return magnitude if case.units > 0 else -magnitude
 
 
+# The rounding trial at full scale is 63.5 units, so an offset that rounds
+# beyond 63 keeps it and flags the range as too small. A stuck comparator keeps
+# that trial too.
+def expected_saturated(case):
+    if case.comparator in ("low", "high"):
+        return True
+    if case.comparator != "live":
+        raise BenchError(f"unknown comparator state {case.comparator}")
+    return math.floor(abs(case.units) + 0.5) > FULL_SCALE
+
+
+def gain_plan(case):
+    """(time, setting) of every GAIN setting of the case, the first from time zero."""
+    plan = [(0.0, case.gain)] + [(RELEASE + cycle * PERIOD, setting)
+                                 for cycle, setting in case.gain_changes]
+    if any(setting not in range(len(TAPS)) for _, setting in plan):
+        raise BenchError(f"case {case.name} has a GAIN setting beyond 0 to {len(TAPS) - 1}")
+    if any(later <= earlier + FOLLOW for (earlier, _), (later, _) in zip(plan, plan[1:])):
+        raise BenchError(f"GAIN changes of case {case.name} are out of order or too close")
+    return plan
+
+
+def gain_text(case):
+    return ">".join(f"{setting:02b}" for _, setting in gain_plan(case))
+
+
 @dataclass(frozen=True)
 class Schedule:
     release: float
@@ -152,16 +193,34 @@ def schedule(case):
     return Schedule(RELEASE, low, restart, restart + (LIMIT_CYCLES + HOLD_CYCLES) * PERIOD)
 
 
+# GAIN pins with 1 ns edges
+def gain_sources(case):
+    plan = gain_plan(case)
+    lines = []
+    for bit in (1, 0):
+        levels = [DVDD if setting >> bit & 1 else 0.0 for _, setting in plan]
+        source = f"Vgain{bit}  gain{bit}_src 0 dc {levels[0]:.9g}"
+        if len(plan) > 1:
+            points = [(0.0, levels[0])]
+            for (moment, _), before, after in zip(plan[1:], levels, levels[1:]):
+                points += [(moment, before), (moment + 1e-9, after)]
+            source += " pwl(" + " ".join(f"{moment:.9g} {level:.9g}"
+                                         for moment, level in points) + ")"
+        lines.append(source)
+    return lines
+
+
 def case_parameters(case, model):
     times = schedule(case)
     comparator_vos = {"live": 0.0, "low": STUCK_VOS, "high": -STUCK_VOS}[case.comparator]
     return "\n".join([
-        f"* case {case.name}, offset {case.units:g} LSB of the model's DAC",
+        f"* case {case.name}, offset {case.units:g} LSB of the model's DAC, GAIN {gain_text(case)}",
         f".param vdd={VDD:.9g} dvdd={DVDD:.9g} period={PERIOD:.9g}",
         ".param " + " ".join(f"{name}={model[name]:.9g}" for name in OPAMP_PARAMETERS),
         f".param vos={offset_volts(case.units, model):.9g} cmp_vos={comparator_vos:.9g}",
         f".param trelease={times.release:.9g} tlow={times.low:.9g}"
         f" trestart={times.restart:.9g} tstop={times.stop:.9g}",
+        *gain_sources(case),
         "",
     ])
 
@@ -237,6 +296,7 @@ def normal_mode(waves, index, threshold):
 def in_reset_state(waves, index, threshold):
     return (normal_mode(waves, index, threshold)
             and waves["done"][index] < threshold
+            and waves["saturated"][index] < threshold
             and code_at(waves, index, threshold) == 0)
 
 
@@ -244,14 +304,101 @@ def in_reset_state(waves, index, threshold):
 class Verdict:
     code: int
     cycles: float
+    saturated: bool | None
     misses: list
+
+
+def judge_search(case, waves, threshold, release, end, planned_cycles=None):
+    """One search, from a release of rst_n up to its next fall or the end of the run."""
+    time = waves["time"]
+    expected = expected_code(case)
+    misses = []
+    inside = [index for index, moment in enumerate(time) if release < moment < end]
+    if not inside:
+        raise BenchError(f"no point between {release:.4g} and {end:.4g} s")
+
+    done_edges = [moment for moment in rising_edges(time, waves["done"], threshold)
+                  if release < moment < end]
+    if not done_edges:
+        misses.append("done never asserted")
+        code = code_at(waves, inside[-1], threshold)
+        cycles = math.nan
+        saturated = None
+    else:
+        done = done_edges[0]
+        cycles = (done - release) / PERIOD
+        if cycles > LIMIT_CYCLES:
+            misses.append(f"done after {cycles:.1f} cycles, more than {LIMIT_CYCLES}")
+        elif planned_cycles is not None and abs(cycles - planned_cycles) > CYCLE_ERROR:
+            misses.append(f"done after {cycles:.2f} cycles, not {planned_cycles}")
+
+        # code and mode held after done
+        held = [index for index in inside if time[index] >= done + EDGE]
+        if min(end, time[-1]) - done < HOLD_CYCLES * PERIOD / 2 or not held:
+            misses.append("too little time after done to show the code held")
+        code = code_at(waves, (held or inside)[-1], threshold)
+        codes = sorted({code_at(waves, index, threshold) for index in held})
+        if len(codes) > 1:
+            misses.append("code changed after done: " + " ".join(str(value) for value in codes))
+        if not all(waves["done"][index] > threshold for index in held):
+            misses.append("done fell again")
+        if not all(normal_mode(waves, index, threshold) for index in held):
+            misses.append("not in normal mode after done")
+
+        # saturated rises with done, or not at all
+        if any(waves["saturated"][index] > threshold for index in inside
+               if time[index] < done - EDGE):
+            misses.append("saturated before done")
+        levels = {waves["saturated"][index] > threshold for index in held}
+        saturated = waves["saturated"][(held or inside)[-1]] > threshold
+        if len(levels) > 1:
+            misses.append("saturated changed after done")
+        elif levels and levels != {expected_saturated(case)}:
+            misses.append(f"saturated {'high' if saturated else 'low'} after done")
+
+    if code != expected:
+        misses.append(f"ended on code {code}, expected {expected}")
+    return Verdict(code, cycles, saturated, misses)
+
+
+def tap_misses(case, waves, threshold):
+    """Taps against the planned GAIN, from FOLLOW after time zero and after every change."""
+    time = waves["time"]
+    plan = gain_plan(case)
+    misses = []
+    for number, (start, setting) in enumerate(plan):
+        begin = start + FOLLOW
+        end = plan[number + 1][0] if number + 1 < len(plan) else math.inf
+        points = [index for index, moment in enumerate(time) if begin <= moment < end]
+        if not points:
+            raise BenchError(f"no point between {begin:.4g} and {end:.4g} s")
+
+        pins = {2 * (waves["gain1"][index] > threshold) + (waves["gain0"][index] > threshold)
+                for index in points}
+        if pins != {setting}:
+            raise BenchError(f"GAIN pins read {' '.join(f'{pin:02b}' for pin in sorted(pins))} "
+                             f"from {begin:.4g} s, not {setting:02b} as planned")
+
+        levels = {}
+        for position, tap in enumerate(TAPS):
+            levels[tap] = position == setting
+            levels[tap.replace("tap", "tapb")] = position != setting
+        wrong = {}
+        for index in points:
+            for name, level in levels.items():
+                if (waves[name][index] > threshold) != level:
+                    wrong[name] = wrong.get(name, 0) + 1
+        if wrong:
+            misses.append(f"GAIN {setting:02b} from {begin * 1e6:.2f} us: "
+                          + ", ".join(f"{name} {'low' if levels[name] else 'high'} at {count} points"
+                                      for name, count in wrong.items()))
+    return misses
 
 
 def judge(case, waves, dvdd=DVDD):
     threshold = dvdd / 2
     times = schedule(case)
     time = waves["time"]
-    expected = expected_code(case)
     misses = []
 
     releases = rising_edges(time, waves["rstn"], threshold)
@@ -272,45 +419,26 @@ def judge(case, waves, dvdd=DVDD):
             misses.append(f"not in normal mode with code zero while rst_n is low "
                           f"({start * 1e6:.2f} to {end * 1e6:.2f} us)")
 
-    # the pulse must cut into a search under way
-    if case.reset_cycle is not None:
-        searching = any(waves["norm"][index] < threshold for index, moment in enumerate(time)
-                        if times.release < moment < times.low)
-        if not searching:
-            misses.append("the search had not started when rst_n fell")
-
-    if any(waves["done"][index] > threshold for index, moment in enumerate(time)
-           if moment < release):
-        misses.append("done asserted before the last release")
-
-    done_edges = [moment for moment in rising_edges(time, waves["done"], threshold)
-                  if moment > release]
-    if not done_edges:
-        misses.append("done never asserted")
-        code = code_at(waves, len(time) - 1, threshold)
-        cycles = math.nan
+    if case.reset_cycle is not None and case.reset_cycle > SEARCH_CYCLES:
+        # the first search ends before the pulse
+        first = judge_search(case, waves, threshold, releases[0], times.low, SEARCH_CYCLES)
+        misses += ["first search: " + miss for miss in first.misses]
     else:
-        done = done_edges[0]
-        cycles = (done - release) / PERIOD
-        if cycles > LIMIT_CYCLES:
-            misses.append(f"done after {cycles:.1f} cycles, more than {LIMIT_CYCLES}")
+        # the pulse must cut into a search under way
+        if case.reset_cycle is not None:
+            searching = any(waves["norm"][index] < threshold for index, moment in enumerate(time)
+                            if times.release < moment < times.low)
+            if not searching:
+                misses.append("the search had not started when rst_n fell")
+        for name in ("done", "saturated"):
+            if any(waves[name][index] > threshold for index, moment in enumerate(time)
+                   if moment < release):
+                misses.append(f"{name} asserted before the last release")
 
-        # code and mode held after done
-        held = [index for index, moment in enumerate(time) if moment >= done + EDGE]
-        if time[-1] - done < HOLD_CYCLES * PERIOD / 2 or not held:
-            misses.append("too little time after done to show the code held")
-        code = code_at(waves, len(time) - 1, threshold)
-        codes = sorted({code_at(waves, index, threshold) for index in held})
-        if len(codes) > 1:
-            misses.append("code changed after done: " + " ".join(str(value) for value in codes))
-        if not all(waves["done"][index] > threshold for index in held):
-            misses.append("done fell again")
-        if not all(normal_mode(waves, index, threshold) for index in held):
-            misses.append("not in normal mode after done")
-
-    if code != expected:
-        misses.append(f"ended on code {code}, expected {expected}")
-    return Verdict(code, cycles, misses)
+    last = judge_search(case, waves, threshold, release, math.inf,
+                        SEARCH_CYCLES if planned == 1 else None)
+    misses += last.misses + tap_misses(case, waves, threshold)
+    return Verdict(last.code, last.cycles, last.saturated, misses)
 
 
 # ----------------------------------------------------------------------------
@@ -361,11 +489,11 @@ def parse_reset_log(log):
 
 def run_reset_test(folder):
     os.makedirs(folder, exist_ok=True)
-    image = os.path.join(folder, "sar_cal_reset_tb.vvp")
-    log_path = os.path.join(folder, "sar_cal_reset_tb.log")
+    image = os.path.join(folder, "bertrim_ctrl_reset_tb.vvp")
+    log_path = os.path.join(folder, "bertrim_ctrl_reset_tb.log")
     commands = (
-        ["iverilog", "-g2012", "-o", image,
-         os.path.join(ROOT, TESTBENCH), os.path.join(ROOT, RTL)],
+        ["iverilog", "-g2012", "-o", image, os.path.join(ROOT, TESTBENCH)]
+        + [os.path.join(ROOT, name) for name in RTL],
         ["vvp", "-n", image],
     )
     with open(log_path, "w") as handle:
@@ -397,11 +525,12 @@ def main():
         failures = 0
         for case in CASES:
             verdict = run_case(case, model, deck, os.path.join(folder, case.name))
-            expected = expected_code(case)
-            rows.append(f"{case.name:18s} {case.units:8.2f} "
-                        f"{offset_volts(case.units, model) * 1e3:9.4f} {expected:9d} "
-                        f"{verdict.code:6d} {verdict.cycles:7.1f}  "
-                        + ("; ".join(verdict.misses) or "met"))
+            saturated = "-" if verdict.saturated is None else str(int(verdict.saturated))
+            rows.append(f"{case.name:22s} {case.units:8.2f} "
+                        f"{offset_volts(case.units, model) * 1e3:9.4f} {gain_text(case):>8s} "
+                        f"{expected_code(case):9d} {verdict.code:6d} "
+                        f"{int(expected_saturated(case)):9d} {saturated:>9s} "
+                        f"{verdict.cycles:7.1f}  " + ("; ".join(verdict.misses) or "met"))
             if verdict.misses:
                 failures += 1
                 print(f"logic: {case.name} missed: " + "; ".join(verdict.misses),
@@ -416,8 +545,9 @@ def main():
         handle.write(f"LSB of the model's DAC {lsb_volts(model) * 1e3:.4f} mV "
                      f"(iunit {model['iunit']:g} A, gm1 {model['gm1']:g} S, "
                      f"i1max {model['i1max']:g} A)\n\n")
-        handle.write(f"{'case':18s} {'LSB':>8s} {'vos mV':>9s} {'expected':>9s} "
-                     f"{'code':>6s} {'cycles':>7s}  result\n")
+        handle.write(f"{'case':22s} {'LSB':>8s} {'vos mV':>9s} {'GAIN':>8s} "
+                     f"{'expected':>9s} {'code':>6s} {'expected':>9s} {'saturated':>9s} "
+                     f"{'cycles':>7s}  result\n")
         handle.write("\n".join(rows) + "\n\n")
         handle.write(f"Icarus reset test: done after {reset['done_cycles']} cycles, "
                      f"{reset['unknown_outputs']} unknown output bits\n")

@@ -21,7 +21,7 @@ from spice_text import SpiceTextError, extract_subcircuit, logical_lines  # noqa
 NGSPICE       = "ngspice"
 OPENVAF       = "openvaf"
 SOURCE        = os.path.join(ROOT, "model", "bertrim.va")
-COSIM         = os.path.join(ROOT, "build", "cosim", "sar_cal_cosim.so")
+COSIM         = os.path.join(ROOT, "build", "cosim", "bertrim_ctrl_cosim.so")
 TOP           = os.path.join(ROOT, "cells", "bertrim.spice")
 FIXTURE       = os.path.join(HERE, "fixture.spice")
 CONTROLS      = os.path.join(HERE, "controls.spice")

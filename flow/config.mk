@@ -1,5 +1,5 @@
 # ============================================================================
-# config.mk -- OpenROAD flow settings of sar_cal on ihp-sg13g2
+# config.mk -- OpenROAD flow settings of bertrim_ctrl on ihp-sg13g2
 # ============================================================================
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
@@ -7,8 +7,10 @@ ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # design
 export PLATFORM           = ihp-sg13g2
-export DESIGN_NAME        = sar_cal
-export VERILOG_FILES      = $(ROOT_DIR)/rtl/sar_cal.sv
+export DESIGN_NAME        = bertrim_ctrl
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/bertrim_ctrl.sv \
+                            $(ROOT_DIR)/rtl/sar_cal.sv \
+                            $(ROOT_DIR)/rtl/mode_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

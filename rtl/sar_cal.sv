@@ -12,7 +12,8 @@ module sar_cal (
   output logic       s_short,
   output logic       s_rst,
   output logic       cmpclk,
-  output logic       done
+  output logic       done,
+  output logic       saturated
 );
 
   // decision slot, in clock cycles
@@ -28,6 +29,7 @@ module sar_cal (
   logic [2:0] decision;
   logic       reset_sync, release_n;
   logic       keep;
+  logic       beyond_range;
   logic [2:0] bit_position;
 
   // reset release, synchronised to clk
@@ -49,17 +51,19 @@ module sar_cal (
 
   always_ff @(posedge clk or negedge release_n) begin
     if (!release_n) begin
-      state    <= START;
-      phase    <= '0;
-      decision <= '0;
-      trim     <= '0;
-      sign     <= 1'b0;
-      half     <= 1'b0;
-      s_norm   <= 1'b1;
-      s_short  <= 1'b0;
-      s_rst    <= 1'b0;
-      cmpclk   <= 1'b0;
-      done     <= 1'b0;
+      state        <= START;
+      phase        <= '0;
+      decision     <= '0;
+      trim         <= '0;
+      sign         <= 1'b0;
+      half         <= 1'b0;
+      s_norm       <= 1'b1;
+      s_short      <= 1'b0;
+      s_rst        <= 1'b0;
+      cmpclk       <= 1'b0;
+      done         <= 1'b0;
+      beyond_range <= 1'b0;
+      saturated    <= 1'b0;
     end else begin
       case (state)
 
@@ -105,6 +109,9 @@ module sar_cal (
               half <= 1'b0;
               if (keep && trim != 6'h3f)
                 trim <= trim + 1'b1;
+
+              // a kept trial at full scale leaves the offset beyond the range
+              beyond_range <= keep && trim == 6'h3f;
             end
           end
 
@@ -121,9 +128,10 @@ module sar_cal (
 
         // one more cycle with every switch open, then normal mode
         FINISH: begin
-          s_norm <= 1'b1;
-          done   <= 1'b1;
-          state  <= HOLD;
+          s_norm    <= 1'b1;
+          done      <= 1'b1;
+          saturated <= beyond_range;
+          state     <= HOLD;
         end
 
         default: ;

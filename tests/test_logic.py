@@ -15,6 +15,10 @@ spec.loader.exec_module(logic)
 TYPICAL = {"gm1": 0.67e-3, "iunit": 0.18e-6, "i1max": 50e-6}
 CODE_21 = logic.Case("plus_21p45", 21.45)
 RESTART = logic.Case("reset_mid_search", -37.55, reset_cycle=60.5)
+FULL    = logic.Case("plus_70", 70.0)
+CHANGES = logic.Case("gain_change", 21.45, gain=0b00,
+                     gain_changes=((60.6, 0b11), (150.6, 0b01)))
+AGAIN   = logic.Case("reset_after_saturation", 70.0, reset_cycle=150.6)
 
 
 def text(name):
@@ -22,8 +26,12 @@ def text(name):
         return handle.read()
 
 
+def waves(case, name):
+    return logic.read_waves(text(name), logic.schedule(case).stop)
+
+
 def verdict(case, name):
-    return logic.judge(case, logic.read_waves(text(name), logic.schedule(case).stop))
+    return logic.judge(case, waves(case, name))
 
 
 # ----------------------------------------------------------------------------
@@ -72,6 +80,74 @@ class ExpectedCode(unittest.TestCase):
         self.assertEqual(codes["plus_62p6"], 63)
         self.assertEqual(codes["minus_70"], -63)
         self.assertEqual(codes["reset_mid_search"], -38)
+
+
+class ExpectedSaturation(unittest.TestCase):
+
+    def flag(self, units):
+        return logic.expected_saturated(logic.Case("probe", units))
+
+    def test_rounding_up_to_full_scale_is_not_saturation(self):
+        self.assertFalse(self.flag(62.6))
+        self.assertFalse(self.flag(-62.6))
+        self.assertFalse(self.flag(63.45))
+        self.assertFalse(self.flag(0.0))
+
+    def test_beyond_full_scale(self):
+        self.assertTrue(self.flag(63.55))
+        self.assertTrue(self.flag(70))
+        self.assertTrue(self.flag(-70))
+
+    def test_stuck_comparator_saturates(self):
+        self.assertTrue(logic.expected_saturated(logic.Case("low", 20.3, comparator="low")))
+        self.assertTrue(logic.expected_saturated(logic.Case("high", -20.3, comparator="high")))
+        with self.assertRaises(logic.BenchError):
+            logic.expected_saturated(logic.Case("probe", 1.0, comparator="open"))
+
+    def test_every_listed_case(self):
+        flagged = {case.name for case in logic.CASES if logic.expected_saturated(case)}
+        self.assertEqual(flagged, {"plus_70", "minus_70", "comparator_low", "comparator_high",
+                                   "reset_after_saturation"})
+
+
+# ----------------------------------------------------------------------------
+# GAIN plan
+# ----------------------------------------------------------------------------
+
+class GainPlan(unittest.TestCase):
+
+    def test_changes_count_from_the_first_release(self):
+        plan = logic.gain_plan(CHANGES)
+        self.assertEqual([setting for _, setting in plan], [0b00, 0b11, 0b01])
+        self.assertEqual(plan[0][0], 0.0)
+        self.assertAlmostEqual(plan[1][0], 7.06e-6, delta=1e-12)
+        self.assertAlmostEqual(plan[2][0], 16.06e-6, delta=1e-12)
+        self.assertEqual(logic.gain_text(CHANGES), "00>11>01")
+        self.assertEqual(logic.gain_text(CODE_21), "01")
+
+    def test_sources(self):
+        gain1, gain0 = logic.gain_sources(CHANGES)
+        self.assertEqual(gain1, "Vgain1  gain1_src 0 dc 0 pwl(0 0 7.06e-06 0 7.061e-06 1.2"
+                                " 1.606e-05 1.2 1.6061e-05 0)")
+        self.assertEqual(gain0, "Vgain0  gain0_src 0 dc 0 pwl(0 0 7.06e-06 0 7.061e-06 1.2"
+                                " 1.606e-05 1.2 1.6061e-05 1.2)")
+        self.assertEqual(logic.gain_sources(logic.Case("probe", 1.0, gain=0b10)),
+                         ["Vgain1  gain1_src 0 dc 1.2", "Vgain0  gain0_src 0 dc 0"])
+        self.assertIn("Vgain1  gain1_src 0 dc 0", logic.case_parameters(CODE_21, TYPICAL))
+
+    def test_bad_plans(self):
+        for case in (logic.Case("probe", 1.0, gain=4),
+                     logic.Case("probe", 1.0, gain_changes=((10, -1),)),
+                     logic.Case("probe", 1.0, gain_changes=((80, 0), (40, 3)))):
+            with self.subTest(case=case), self.assertRaises(logic.BenchError):
+                logic.gain_plan(case)
+
+    def test_listed_cases_hold_and_change_every_setting(self):
+        steady = {case.gain for case in logic.CASES if not case.gain_changes}
+        self.assertEqual(steady, {0b00, 0b01, 0b10, 0b11})
+        cycles = [cycle for case in logic.CASES for cycle, _ in case.gain_changes]
+        self.assertTrue(any(cycle < logic.SEARCH_CYCLES for cycle in cycles))
+        self.assertTrue(any(cycle > logic.SEARCH_CYCLES + logic.HOLD_CYCLES for cycle in cycles))
 
 
 # ----------------------------------------------------------------------------
@@ -133,7 +209,14 @@ class Verdict(unittest.TestCase):
         result = verdict(CODE_21, "waves_met.txt")
         self.assertEqual(result.misses, [])
         self.assertEqual(result.code, 21)
+        self.assertIs(result.saturated, False)
         self.assertAlmostEqual(result.cycles, 132.5, delta=0.01)
+
+    def test_done_a_cycle_late(self):
+        trace = waves(CODE_21, "waves_met.txt")
+        for index in (6, 7):
+            trace["time"][index] += logic.PERIOD
+        self.assertEqual(logic.judge(CODE_21, trace).misses, ["done after 133.50 cycles, not 132.5"])
 
     def test_wrong_sign(self):
         result = verdict(CODE_21, "waves_wrong_sign.txt")
@@ -178,9 +261,100 @@ class Verdict(unittest.TestCase):
             with self.subTest(name=name), self.assertRaises(logic.BenchError):
                 verdict(CODE_21, name)
 
+    def test_every_column_is_needed(self):
+        lines = [line.split() for line in text("waves_met.txt").splitlines()]
+        for column, name in enumerate(lines[0][1:], start=1):
+            shortened = "\n".join(" ".join(words[:column] + words[column + 1:])
+                                  for words in lines)
+            with self.subTest(name=name), self.assertRaises(logic.BenchError):
+                logic.read_waves(shortened, logic.schedule(CODE_21).stop)
+        self.assertEqual(len(lines[0]), len(logic.SIGNALS) + 1)
+
     def test_ngspice_error(self):
         with self.assertRaises(logic.BenchError):
             logic.check_ngspice_log(text("ngspice_error.log"))
+
+
+class Saturation(unittest.TestCase):
+
+    def test_met(self):
+        result = verdict(FULL, "waves_saturated.txt")
+        self.assertEqual(result.misses, [])
+        self.assertEqual(result.code, 63)
+        self.assertIs(result.saturated, True)
+
+    def test_rounded_up_to_63_must_not_flag(self):
+        result = verdict(logic.Case("plus_62p6", 62.6), "waves_saturated.txt")
+        self.assertEqual(result.misses, ["saturated high after done"])
+
+    def test_missing_flag(self):
+        trace = waves(FULL, "waves_saturated.txt")
+        trace["saturated"] = [0.0] * len(trace["time"])
+        result = logic.judge(FULL, trace)
+        self.assertEqual(result.misses, ["saturated low after done"])
+        self.assertIs(result.saturated, False)
+
+    def test_flag_before_done(self):
+        result = verdict(FULL, "waves_saturated_early.txt")
+        self.assertEqual(result.misses, ["saturated before done"])
+
+    def test_flag_in_reset(self):
+        trace = waves(FULL, "waves_saturated.txt")
+        trace["saturated"][2] = logic.DVDD
+        misses = logic.judge(FULL, trace).misses
+        self.assertEqual(len(misses), 2)
+        self.assertIn("not in normal mode with code zero", misses[0])
+        self.assertEqual(misses[1], "saturated asserted before the last release")
+
+    def test_cleared_by_reset_after_done(self):
+        result = verdict(AGAIN, "waves_reset_after_saturation.txt")
+        self.assertEqual(result.misses, [])
+        self.assertIs(result.saturated, True)
+        self.assertAlmostEqual(result.cycles, 132.9, delta=0.01)
+
+    def test_kept_through_reset(self):
+        misses = verdict(AGAIN, "waves_saturated_kept_in_reset.txt").misses
+        self.assertEqual(len(misses), 2)
+        self.assertIn("not in normal mode with code zero", misses[0])
+        self.assertIn("16.16 to 16.56 us", misses[0])
+        self.assertEqual(misses[1], "saturated before done")
+
+    def test_first_search_judged(self):
+        trace = waves(AGAIN, "waves_reset_after_saturation.txt")
+        trace["saturated"][7:10] = [0.0] * 3
+        self.assertEqual(logic.judge(AGAIN, trace).misses,
+                         ["first search: saturated low after done"])
+
+
+class Taps(unittest.TestCase):
+
+    def test_changes_followed(self):
+        result = verdict(CHANGES, "waves_gain_change.txt")
+        self.assertEqual(result.misses, [])
+        self.assertEqual(result.code, 21)
+
+    def test_taps_late(self):
+        self.assertEqual(verdict(CHANGES, "waves_gain_lag.txt").misses,
+                         ["GAIN 01 from 16.07 us: tap10 low at 1 points, tapb10 high at 1 points,"
+                          " tap40 high at 1 points, tapb40 low at 1 points"])
+
+    def test_complement(self):
+        misses = verdict(CHANGES, "waves_tap_complement.txt").misses
+        self.assertEqual(misses, ["GAIN 00 from 0.01 us: tapb10 low at 5 points",
+                                  "GAIN 11 from 7.07 us: tapb10 low at 3 points",
+                                  "GAIN 01 from 16.07 us: tapb10 high at 3 points"])
+
+    def test_wrong_tap_at_steady_gain(self):
+        trace = waves(CODE_21, "waves_met.txt")
+        trace["tap20"] = list(trace["tap10"])
+        self.assertEqual(logic.judge(CODE_21, trace).misses,
+                         ["GAIN 01 from 0.01 us: tap20 high at 9 points"])
+
+    def test_pins_against_the_plan(self):
+        with self.assertRaises(logic.BenchError):
+            verdict(CODE_21, "waves_gain_change.txt")
+        with self.assertRaises(logic.BenchError):
+            verdict(CHANGES, "waves_met.txt")
 
 
 # ----------------------------------------------------------------------------

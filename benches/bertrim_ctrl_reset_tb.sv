@@ -1,38 +1,44 @@
 // ============================================================================
-// sar_cal_reset_tb.sv -- unknown outputs of sar_cal after reset
+// bertrim_ctrl_reset_tb.sv -- unknown outputs of bertrim_ctrl after reset
 // ============================================================================
 `timescale 1ns / 1ps
 
-module sar_cal_reset_tb;
+module bertrim_ctrl_reset_tb;
 
   localparam int PERIOD_NS    = 100;
   localparam int RESET_CYCLES = 4;
   localparam int LIMIT_CYCLES = 400;
   localparam int AFTER_DONE   = 8;
-  localparam int OUTPUTS      = 13;
+  localparam int GAIN_CYCLE   = 60;
+  localparam int OUTPUTS      = 18;
 
   logic        clk = 1'b0;
   logic        rst_n;
   logic        cmp;
+  logic [1:0]  gain = 2'b01;
   logic [5:0]  trim;
-  logic        sign, half, s_norm, s_short, s_rst, cmpclk, done;
+  logic [3:0]  tap;
+  logic        sign, half, s_norm, s_short, s_rst, cmpclk, done, saturated;
   logic [15:0] pattern;
   int          unknown;
   int          cycles;
   bit          finished;
 
-  sar_cal dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .cmp     (cmp),
-    .trim    (trim),
-    .sign    (sign),
-    .half    (half),
-    .s_norm  (s_norm),
-    .s_short (s_short),
-    .s_rst   (s_rst),
-    .cmpclk  (cmpclk),
-    .done    (done)
+  bertrim_ctrl dut (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .cmp       (cmp),
+    .gain      (gain),
+    .trim      (trim),
+    .sign      (sign),
+    .half      (half),
+    .s_norm    (s_norm),
+    .s_short   (s_short),
+    .s_rst     (s_rst),
+    .cmpclk    (cmpclk),
+    .done      (done),
+    .saturated (saturated),
+    .tap       (tap)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -46,7 +52,7 @@ module sar_cal_reset_tb;
   // count of output bits at X or Z, sampled mid-cycle
   task automatic check(input string when);
     logic [OUTPUTS-1:0] outputs;
-    outputs = {trim, sign, half, s_norm, s_short, s_rst, cmpclk, done};
+    outputs = {tap, saturated, trim, sign, half, s_norm, s_short, s_rst, cmpclk, done};
     for (int i = 0; i < OUTPUTS; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;
@@ -71,9 +77,12 @@ module sar_cal_reset_tb;
     @(posedge clk);
     #(PERIOD_NS / 4) rst_n = 1'b1;
 
+    // GAIN changes once, in the middle of the search
     while (!finished && cycles < LIMIT_CYCLES) begin
       @(negedge clk);
       cycles++;
+      if (cycles == GAIN_CYCLE)
+        gain = 2'b10;
       check($sformatf("at cycle %0d", cycles));
       finished = (done === 1'b1);
     end
