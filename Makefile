@@ -9,11 +9,12 @@ RTL     := rtl/bertrim_ctrl_cosim.v rtl/bertrim_ctrl.sv rtl/sar_cal.sv rtl/mode_
 CONFIG  := signoff/bertrim.toml
 CONFIGS := signoff/core.toml signoff/bertrim.toml
 CROSSED := crossed/crossed.toml
+VCM     := crossed/vcm.toml
 GDS     := $(BUILD)/layout/core.gds
 PYTHON_EXE ?= python3
 PYTHON     ?= python3
 
-.PHONY: all lint layout plots calibrate unit signoff crossed test clean
+.PHONY: all lint layout plots calibrate unit signoff crossed vcm test clean
 
 all: lint $(COSIM) $(OSDI) $(GDS)
 
@@ -62,6 +63,10 @@ signoff: $(COSIM) $(OSDI) $(GDS)
 # short benches at the crossed corners, kept out of CI
 crossed: $(COSIM) $(GDS)
 	signoff run $(CROSSED)
+
+# ac, noise and calibration with VCM 50 mV either side of vdd/2, kept out of CI
+vcm: $(COSIM) $(GDS)
+	signoff run $(VCM)
 
 test: all unit signoff
 	@echo "open items (signoff/pending):"

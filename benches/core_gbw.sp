@@ -16,11 +16,12 @@ Csrc    in       0      1p
 
 * core at code zero, with its own reference
 Xbias   vdd 0 pbias pcas pdac  bias
-Xdut    vdd 0 vcm inn out pbias pcas pdac
+Xdut    vdd 0 vcm inn oa pbias pcas pdac
 +       0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd  core
 
-* feedback network in normal mode and the next stage
-Xsw     vdd 0 in out innf vcm vdd 0 0 vdd 0 vdd  switches
+* feedback network in normal mode at gain 10, and the next stage
+Xsw     vdd 0 in out oa innf vcm vdd 0 0 vdd 0 vdd
++       0 vdd 0 0 vdd 0 vdd vdd  switches
 Cload   out      0      2p
 
 * loop break
@@ -33,15 +34,15 @@ Vdrive  drive    0      dc 0 ac 1
 
 .control
 op
-let out_dc = v(out)
+let oa_dc = v(oa)
 let vcm_dc = v(vcm)
-if abs(out_dc - vcm_dc) > 0.3
-  echo "ERROR: no closed-loop operating point, OUT at $&out_dc V"
+if abs(oa_dc - vcm_dc) > 0.3
+  echo "ERROR: no closed-loop operating point, OA at $&oa_dc V"
   quit 1
 end
 
 ac dec 100 100k 1G
-let gain = mag(v(out)/v(inn))
+let gain = mag(v(oa)/v(inn))
 meas ac ugf_hz when gain=1 fall=1
 let gbw_mhz = ugf_hz/1e6
 echo "gbw_mhz = $&gbw_mhz"

@@ -11,7 +11,7 @@ bertrim drift -- trimmed offset drift after a 27 C code search
 .option noopiter
 
 * source EMF at VCM
-Vin     in_src  0       dc {vdd/2}
+Vin     in_src  0       dc {vdd/2+vcm_shift}
 
 .control
 save out vcm

@@ -2,7 +2,7 @@ bertrim handover -- decision sequence of one calibration step against the closed
 * ============================================================================
 * handover.sp -- decision sequence against the closed-loop null
 * ============================================================================
-.include fixture.spice
+.include fixture_inp.spice
 
 * Direct Newton fails on the latches and the open loop, and every operating
 * point ended in gmin stepping anyway, so it starts there. At ss_cold this
@@ -10,7 +10,7 @@ bertrim handover -- decision sequence of one calibration step against the closed
 .option noopiter
 
 * source EMF at VCM
-Vin      in_src   0        dc {vdd/2}
+Vin      in_src   0        dc {vdd/2+vcm_shift}
 
 * static logic levels, set by the control script
 Vtrim5   trim5    0        0
@@ -31,6 +31,14 @@ Vhalf    half     0        0
 Vhalfb   halfb    0        {dvdd}
 Vnorm    norm     0        0
 Vnormb   normb    0        {dvdd}
+Vtap5    tap5     0        0
+Vtap10   tap10    0        {dvdd}
+Vtap20   tap20    0        0
+Vtap40   tap40    0        0
+Vtapb5   tapb5    0        {dvdd}
+Vtapb10  tapb10   0        0
+Vtapb20  tapb20   0        {dvdd}
+Vtapb40  tapb40   0        {dvdd}
 
 * sequenced pins, 1 ns edges through 100 ohm
 * They hold reset mode for the static points, and the control script loads the
@@ -49,7 +57,7 @@ Rclk     clk_src  cmpclk   100
 Rclkb    clkb_src cmpclkb  100
 
 .control
-save out inp vcm cmpout dvdd
+save xdut.oa inp vcm cmpout dvdd
 
 * ---------------------------------------------------------------- setup
 * Every vector that must outlive an analysis is made here, in the const plot.
@@ -98,7 +106,7 @@ let x_window = 0
 
 * ---------------------------------------------------------------- closed-loop null
 * Interpolation on the signed code between code 0 and the end of the range on
-* the side of the null, then bisection. The follower offset OUT - INP falls as
+* the side of the null, then bisection. The follower offset OA - INP falls as
 * the code rises, so lo keeps a positive offset and hi a negative one.
 op
 strcmp stale "$curplot" "const"
@@ -107,7 +115,7 @@ if $stale = 0
   quit 1
 end
 let dv = v(dvdd)
-let offset = v(out) - v(inp)
+let offset = v(xdut.oa) - v(inp)
 destroy all
 if abs(offset) gt 0.2
   echo "ERROR: follower not settled at code 0"
@@ -130,7 +138,7 @@ if $stale = 0
   echo "ERROR: no operating point at code $&code"
   quit 1
 end
-let offset = v(out) - v(inp)
+let offset = v(xdut.oa) - v(inp)
 destroy all
 if code = 63
   if offset ge 0
@@ -173,7 +181,7 @@ while hi - lo gt 1
     echo "ERROR: no operating point at code $&code"
     quit 1
   end
-  let offset = v(out) - v(inp)
+  let offset = v(xdut.oa) - v(inp)
   destroy all
   if abs(offset) gt 0.2
     echo "ERROR: follower not settled at code $&code"
@@ -216,7 +224,7 @@ if $stale = 0
   echo "ERROR: no operating point at code $&code"
   quit 1
 end
-let offset = v(out) - v(inp)
+let offset = v(xdut.oa) - v(inp)
 destroy all
 if k = lo
   let offset_below = offset
@@ -230,7 +238,7 @@ if lsb le 0
 end
 
 * ---------------------------------------------------------------- null on INP at code k
-* The INP offset that brings OUT to VCM in reset mode, by two secant steps.
+* The INP offset that brings the op-amp output (OA) to VCM in reset mode, by two secant steps.
 let code = k
 source $ROOT/benches/set_code.ngs
 
@@ -246,7 +254,7 @@ while n < 2
     echo "ERROR: no operating point on the null search"
     quit 1
   end
-  let e1 = v(out) - v(vcm)
+  let e1 = v(xdut.oa) - v(vcm)
   destroy all
   if e1 = e0
     let n = 2
@@ -262,7 +270,7 @@ let x_null = x1
 
 * ---------------------------------------------------------------- decision sequence
 * One decision slot after the previous one, in 100 ns cycles: decide, 3 reset,
-* hand-over, 10 integrate, strobe. The initial point is integrate mode, so OUT
+* hand-over, 10 integrate, strobe. The initial point is integrate mode, so OA
 * enters reset from wherever the previous strobe left it. Each transient ends
 * with the strobe cycle, where the logic takes the decision.
 alter @vrst[pwl]    = [ 0 0 100n 0 101n $&dv 500n $&dv 501n 0 ]
@@ -297,7 +305,7 @@ while bisections < 4
   let out_end = v(cmpout)[length(time) - 1]
   let count = floor(mean(time le 1.5e-6) * length(time) + 0.5)
   let t_strobe = time[count - 1]
-  let y = v(out)[count - 1] - v(vcm)[count - 1]
+  let y = v(xdut.oa)[count - 1] - v(vcm)[count - 1]
   destroy all
   if t_end lt 1.599e-6
     echo "ERROR: transient stopped early at INP offset $&x"
@@ -375,7 +383,7 @@ echo "flip_error_uv = $&flip_error_uv"
 echo "flip_error_lsb = $&flip_error_lsb"
 
 * integration gain and comparator threshold
-* A secant through OUT at the strobe of the first two decisions, given only
+* A secant through OA at the strobe of the first two decisions, given only
 * while both lie in the linear range.
 if abs(y_null) lt 0.3
   if abs(y_window) lt 0.3

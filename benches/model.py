@@ -22,8 +22,8 @@ NGSPICE       = "ngspice"
 OPENVAF       = "openvaf"
 SOURCE        = os.path.join(ROOT, "model", "bertrim.va")
 COSIM         = os.path.join(ROOT, "build", "cosim", "bertrim_ctrl_cosim.so")
-TOP           = os.path.join(ROOT, "cells", "bertrim.spice")
-FIXTURE       = os.path.join(HERE, "fixture.spice")
+TOP           = os.path.join(ROOT, "cells", "amplifier.spice")
+FIXTURE       = os.path.join(HERE, "fixture_inp.spice")
 CONTROLS      = os.path.join(HERE, "controls.spice")
 TRIMDAC       = os.path.join(ROOT, "cells", "trimdac.spice")
 MODEL_FIXTURE = os.path.join(HERE, "model_fixture.spice")
@@ -53,41 +53,50 @@ BenchError = SpiceTextError
 # ----------------------------------------------------------------------------
 
 def probe_top(text):
-    """The top cell with the core's INN and OUT brought out apart from the switches'."""
-    body = extract_subcircuit(text, "bertrim")
+    """The amplifier level with the core's INN and output brought out apart from the switches'."""
+    body = extract_subcircuit(text, "amplifier")
     copy = []
     cores = 0
     for line in body:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            words = [".subckt", "bertrim_probe"] + words[2:] + ["INN", "INNC", "OUTC"]
+            words = [".subckt", "amplifier_probe"] + words[2:] + ["INN", "INNC", "OA", "OAC"]
         elif keyword == ".ends":
-            words = [".ends", "bertrim_probe"]
+            words = [".ends", "amplifier_probe"]
         elif keyword == "xcore":
-            # VDD VSS INP INN OUT come first
-            if len(words) < 7 or [w.upper() for w in words[4:6]] != ["INN", "OUT"]:
-                raise BenchError("Xcore does not have INN and OUT as its fourth and fifth nodes")
-            words[4:6] = ["INNC", "OUTC"]
+            # VDD VSS INP INN OA come first
+            if len(words) < 7 or [w.upper() for w in words[4:6]] != ["INN", "OA"]:
+                raise BenchError("Xcore does not have INN and OA as its fourth and fifth nodes")
+            words[4:6] = ["INNC", "OAC"]
             cores += 1
         copy.append(" ".join(words))
     if cores != 1:
-        raise BenchError(f"the top cell holds {cores} Xcore instances")
+        raise BenchError(f"the amplifier holds {cores} Xcore instances")
     return copy
 
 
-def probe_fixture(text):
-    """The bench fixture around the probe copy of the top cell."""
+def probe_fixture(text, folder=HERE):
+    """The bench fixture around the probe copy of the amplifier.
+
+    The cells come from the netlist and the probe copy, so includes of cells
+    are dropped, and the fixture's other includes are given whole paths.
+    """
     copy = []
     found = 0
     for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".include":
+            if len(words) != 2:
+                raise BenchError(f"cannot read the include line: {line}")
+            path = os.path.normpath(os.path.join(folder, words[1].strip("'\"")))
+            if os.path.basename(os.path.dirname(path)) != "cells":
+                copy.append(f".include {path}")
             continue
         if words[0].lower() == "xdut":
-            if words[-1].lower() != "bertrim":
-                raise BenchError("Xdut of the fixture is not a bertrim")
-            words[-1:] = ["inn", "innc", "outc", "bertrim_probe"]
+            if words[-1].lower() != "amplifier":
+                raise BenchError("Xdut of the fixture is not an amplifier")
+            words[-1:] = ["inn", "innc", "oa", "oac", "amplifier_probe"]
             found += 1
         copy.append(" ".join(words))
     if found != 1:
@@ -233,25 +242,25 @@ def amplifier(paths, folder):
         "Vrz     rz_top  0       dc 0 ac 1",
         "Xrz     rz_top  0 0     " + " ".join(resistor),
     ])
-    vectors = "v(out) v(inp) v(innc) v(xdut.xcore.trima) i(vsense) i(vcc) i(vrz)"
+    vectors = "v(oa) v(inp) v(innc) v(xdut.xcore.trima) i(vsense) i(vcc) i(vrz)"
     opened = dict(common, START="100", LOOP=loop, DATA="open.dat", VECTORS=vectors,
-                  SAVE="out inp innc xdut.xcore.trima vsense#branch vcc#branch vrz#branch")
+                  SAVE="oa inp innc xdut.xcore.trima vsense#branch vcc#branch vrz#branch")
     ngspice(folder, "amp_open", fill("model_amp.sp", opened))
-    freq, (out, inp, inn, trima, sense, icc, irz) = table(folder, "open.dat", 7, True)
+    freq, (oa, inp, inn, trima, sense, icc, irz) = table(folder, "open.dat", 7, True)
 
     s = 2j * np.pi * freq
     # a source's current flows into its positive node
     cc = float(np.median((-icc / s).real))
     rz = float(np.median((1 / -irz).real))
-    gain = out / (inp - inn)
+    gain = oa / (inp - inn)
     gbw = fit.unity_gain_frequency(freq, gain)
-    params = fit.fit_opamp(freq, inp - inn, trima, out, sense, cc, rz, gbw)
+    params = fit.fit_opamp(freq, inp - inn, trima, oa, sense, cc, rz, gbw)
 
     # The load is the feedback network, Cload and the comparator's input
     # filter, which the second pole sees as it is near the unity-gain frequency.
     pole1 = fit.bandwidth_3db(freq, gain)
     near = np.argmin(np.abs(freq - gbw))
-    load = sense[near] / out[near]
+    load = sense[near] / oa[near]
     pole2 = fit.opamp_poles(params, load.real, load.imag / (2 * np.pi * freq[near]))[1]
     return {"bw_transistor": bw_transistor, "gbw": gbw, "params": params,
             "gain_db": 20 * math.log10(abs(gain[0])), "pole1": pole1, "pole2": pole2}
@@ -283,14 +292,14 @@ def trim(paths, folder, vdd):
     values = {"HEADER": paths["header"], "NETLIST": paths["netlist"], "CODES": "\n".join(sources),
               "STOP": f"{stop:.4g}", "DATA": "trim.dat"}
     ngspice(folder, "trim", fill("model_trim.sp", values))
-    times, (out, inp, trima) = table(folder, "trim.dat", 3, False)
+    times, (oa, inp, trima) = table(folder, "trim.dat", 3, False)
 
     offsets, load_voltage = {}, None
     for window, code in enumerate(TRIM_CODES):
         moment = (window + 1) * HOLD - EDGE
         if moment > times[-1]:
             raise BenchError("the trim transient ended early")
-        offsets[code] = 1000 * float(np.interp(moment, times, out - inp))
+        offsets[code] = 1000 * float(np.interp(moment, times, oa - inp))
         if code == LOAD_CODE:
             load_voltage = float(np.interp(moment, times, trima))
     return offsets, load_voltage
@@ -387,7 +396,7 @@ def run(header, netlist, folder):
 
     # probe copies of the top cell and fixture
     paths = {"header": os.path.abspath(header), "netlist": os.path.abspath(netlist),
-             "top": os.path.join(folder, "bertrim_probe.spice"),
+             "top": os.path.join(folder, "amplifier_probe.spice"),
              "fixture": os.path.join(folder, "fixture_probe.spice")}
     with open(TOP) as handle:
         top = probe_top(handle.read())

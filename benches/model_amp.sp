@@ -13,7 +13,7 @@ bertrim model amp -- gain-10 and open-loop response of the transistors
 .option noopiter
 
 * op-amp output current, out of the core into its load
-Vsense  outc    out     dc 0
+Vsense  oac     oa      dc 0
 
 @LOOP@
 

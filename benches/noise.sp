@@ -5,7 +5,7 @@ bertrim noise -- input-referred noise at 1 MHz
 .include fixture.spice
 .include controls.spice
 
-Vin     in_src   0  dc {vdd/2} ac 1
+Vin     in_src   0  dc {vdd/2+vcm_shift} ac 1
 
 * rppd check, a 2 kohm input unit against an ideal 2 kohm
 Xrcheck rcheck   0  0  rppd  w=2u  l=15.2u
@@ -14,9 +14,6 @@ Rideal  rideal   0  2k
 Iideal  0        rideal  dc 0 ac 0
 
 .control
-* The mixer's 200 ohm is made noiseless, so only the amplifier is counted.
-alter Rsrc noisy=0
-
 * rppd must make thermal noise, or the figures below would read low
 noise v(rcheck) Icheck lin 1 1e6 1e6
 let rppd_noise = onoise_spectrum
@@ -30,32 +27,49 @@ if $rppd_ratio < 0.8
   quit 1
 end
 
-* code zero and both ends of the trim range
+* code zero and both ends of the trim range, at every gain setting
 * At full scale every DAC unit feeds the first-stage load and adds its own
-* drain noise, so the figure is the worst of the three.
+* drain noise, so each setting's figure is the worst of the three codes.
+set gains = ( 10 5 20 40 )
 set codes = ( 0 63 -63 )
 set previous = "$curplot"
-set en_worst = 0
-foreach code $codes
-  alterparam code=$code
-  reset
-  ac lin 1 1e6 1e6
-  strcmp stale "$curplot" "$previous"
-  if $stale = 0
-    echo "ERROR: no small-signal run at code $code"
-    quit 1
+foreach setting $gains
+  set en_worst = 0
+  foreach code $codes
+    alterparam gain=$setting
+    alterparam code=$code
+    reset
+
+    * The mixer's 200 ohm is made noiseless, so only the amplifier is counted.
+    * A reset restores it, so it is altered after every reset.
+    alter Rsrc noisy=0
+    ac lin 1 1e6 1e6
+    strcmp stale "$curplot" "$previous"
+    if $stale = 0
+      echo "ERROR: no small-signal run at gain $setting, code $code"
+      quit 1
+    end
+    set previous = "$curplot"
+    let gain_in = mag(v(out)/v(in))
+    set gain_in = "$&gain_in"
+    noise v(out) Vin lin 1 1e6 1e6
+    let en = onoise_spectrum/$gain_in*1e9
+    if $setting = 10
+      if $code < 0
+        echo "en_code_minus63_nv = $&en"
+      else
+        echo "en_code{$code}_nv = $&en"
+      end
+    end
+    if en > $en_worst
+      set en_worst = "$&en"
+    end
   end
-  set previous = "$curplot"
-  let gain_in = mag(v(out)/v(in))
-  set gain_in = "$&gain_in"
-  noise v(out) Vin lin 1 1e6 1e6
-  let en = onoise_spectrum/$gain_in*1e9
-  echo "code $code: $&en nV/rtHz"
-  if en > $en_worst
-    set en_worst = "$&en"
+  if $setting = 10
+    echo "en_nv = $en_worst"
+  else
+    echo "en_x{$setting}_nv = $en_worst"
   end
 end
-
-echo "en_nv = $en_worst"
 .endc
 .end

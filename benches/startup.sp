@@ -5,13 +5,13 @@ bertrim startup -- reference start-up from a fast and a slow supply ramp
 .include fixture.spice
 .include controls.spice
 
-Vin     in_src   0  dc {vdd/2}
+Vin     in_src   0  dc {vdd/2+vcm_shift}
 
 .control
 * The beta multiplier's current flows through its source resistor (nr), and
 * the CTAT share of the trim DAC reference through its own resistor (nt), so
 * each node voltage is proportional to the current of its loop.
-save vdd xdut.xbias.nr xdut.xbias.nt
+save vdd xdut.xamp.xbias.nr xdut.xamp.xbias.nt
 set nodes = ( nr nt )
 
 * ----------------------------------------------------------------------------
@@ -31,8 +31,8 @@ end
 
 let delay = 0
 foreach node $nodes
-  meas tran final_$node avg v(xdut.xbias.$node) from=25u to=30u
-  meas tran early_$node avg v(xdut.xbias.$node) from=20u to=25u
+  meas tran final_$node avg v(xdut.xamp.xbias.$node) from=25u to=30u
+  meas tran early_$node avg v(xdut.xamp.xbias.$node) from=20u to=25u
   let final = final_$node
   let early = early_$node
 
@@ -49,7 +49,7 @@ foreach node $nodes
 
   let half = final / 2
   let t_up = -1
-  meas tran t_up when v(xdut.xbias.$node)=half rise=1
+  meas tran t_up when v(xdut.xamp.xbias.$node)=half rise=1
   if t_up < 0
     echo "ERROR: $node never crosses half its final value in the 1 us ramp"
     quit 1
@@ -88,8 +88,8 @@ end
 
 let slow_delay = 0
 foreach node $nodes
-  meas tran final_$node avg v(xdut.xbias.$node) from=125u to=130u
-  meas tran early_$node avg v(xdut.xbias.$node) from=120u to=125u
+  meas tran final_$node avg v(xdut.xamp.xbias.$node) from=125u to=130u
+  meas tran early_$node avg v(xdut.xamp.xbias.$node) from=120u to=125u
   let final = final_$node
   let early = early_$node
 
@@ -104,11 +104,11 @@ foreach node $nodes
 
   * counted from the end of the ramp, zero when the loop is up by then
   let half = final / 2
-  meas tran ramp_end_$node find v(xdut.xbias.$node) at=100u
+  meas tran ramp_end_$node find v(xdut.xamp.xbias.$node) at=100u
   let ramp_end = ramp_end_$node
   if ramp_end < half
     let t_up = -1
-    meas tran t_up when v(xdut.xbias.$node)=half rise=1 td=100u
+    meas tran t_up when v(xdut.xamp.xbias.$node)=half rise=1 td=100u
     if t_up < 0
       echo "ERROR: $node never crosses half its final value after the 100 us ramp"
       quit 1

@@ -6,7 +6,7 @@ bertrim thd -- distortion at 1 MHz and 1 Vpp output
 .include controls.spice
 
 .param amplitude=55m
-Vin     in_src   0  dc {vdd/2} ac 1 sin({vdd/2} {amplitude} 1Meg)
+Vin     in_src   0  dc {vdd/2+vcm_shift} ac 1 sin({vdd/2+vcm_shift} {amplitude} 1Meg)
 
 .control
 * input amplitude for 0.5 V peak at the output

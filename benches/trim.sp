@@ -11,12 +11,13 @@ bertrim trim -- trim DAC range and step at the op-amp input
 .option noopiter
 
 * source EMF at VCM
-Vin     in_src  0       dc {vdd/2}
+Vin     in_src  0       dc {vdd/2+vcm_shift}
 
 .control
-save out inp
+save xdut.xamp.oa vcm
 
-* reset mode, so OUT minus INP is the offset of the unity-gain follower
+* reset mode, so the op-amp output less VCM is the offset of the unity-gain
+* follower. OUT sits behind the string and a sense switch and is not read.
 alterparam mode=1
 
 * offsets in mV, in the order of the list
@@ -35,7 +36,7 @@ foreach code $codes
     quit 1
   end
   set previous = "$curplot"
-  let offset = 1000 * (v(out) - v(inp))
+  let offset = 1000 * (v(xdut.xamp.oa) - v(vcm))
   if abs(offset) > 200
     echo "ERROR: follower not settled at code $code, offset $&offset mV"
     quit 1

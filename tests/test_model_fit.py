@@ -415,13 +415,13 @@ class Netlists(unittest.TestCase):
 
     def test_probe_top(self):
         lines = bench.probe_top(case("top.spice"))
-        self.assertEqual(lines[0], ".subckt bertrim_probe VDD VSS VCM INP IN OUT B5 BB5 INN INNC OUTC")
-        self.assertEqual(lines[1], "Xcore VDD VSS INP INNC OUTC PBIAS PCAS PDAC B5 BB5 core")
-        self.assertIn("Xsw VDD VSS IN OUT INN VCM switches", lines)
-        self.assertEqual(lines[-1], ".ends bertrim_probe")
+        self.assertEqual(lines[0], ".subckt amplifier_probe VDD VSS VCM INP IN OUT B5 BB5 INN INNC OA OAC")
+        self.assertEqual(lines[1], "Xcore VDD VSS INP INNC OAC PBIAS PCAS PDAC B5 BB5 core")
+        self.assertIn("Xsw VDD VSS IN OUT OA INN VCM switches", lines)
+        self.assertEqual(lines[-1], ".ends amplifier_probe")
 
     def test_probe_top_needs_the_core_nodes(self):
-        text = case("top.spice").replace("VDD VSS INP INN OUT PBIAS", "VDD VSS INP OUT INN PBIAS")
+        text = case("top.spice").replace("VDD VSS INP INN OA PBIAS", "VDD VSS INP OA INN PBIAS")
         with self.assertRaises(bench.BenchError):
             bench.probe_top(text)
 
@@ -429,10 +429,19 @@ class Netlists(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.probe_top(case("top.spice").replace("Xcore", "Xamp"))
 
+    def test_probe_top_needs_the_amplifier(self):
+        with self.assertRaises(bench.BenchError):
+            bench.probe_top(case("top.spice").replace("amplifier", "bertrim"))
+
     def test_probe_fixture(self):
-        lines = bench.probe_fixture(case("fixture.spice"))
-        self.assertFalse(any(line.lower().startswith(".include") for line in lines))
-        self.assertEqual(lines[-1], "Xdut vdd 0 vcm inp in out trim5 trimb5 inn innc outc bertrim_probe")
+        lines = bench.probe_fixture(case("fixture.spice"), "/project/benches")
+        includes = [line for line in lines if line.lower().startswith(".include")]
+        self.assertEqual(includes, [".include /project/benches/sources.spice"])
+        self.assertEqual(lines[-1], "Xdut vdd 0 vcm inp in out trim5 trimb5 inn innc oa oac amplifier_probe")
+
+    def test_probe_fixture_needs_the_amplifier(self):
+        with self.assertRaises(bench.BenchError):
+            bench.probe_fixture(case("fixture.spice").replace("+       amplifier", "+       bertrim"))
 
     def test_unit_array(self):
         lines, units = bench.unit_array(case("trimdac.spice").replace(

@@ -1,14 +1,14 @@
 * ============================================================================
-* top.spice -- small top cell for the probe copy
+* top.spice -- small amplifier level for the probe copy
 * ============================================================================
 .include core.spice
 
-.subckt bertrim VDD VSS VCM INP IN OUT
+.subckt amplifier VDD VSS VCM INP IN OUT
 + B5 BB5
 
 * amplifier
-Xcore   VDD VSS INP INN OUT PBIAS PCAS PDAC
+Xcore   VDD VSS INP INN OA PBIAS PCAS PDAC
 +       B5 BB5  core   ; comment after the nodes
-Xsw     VDD VSS IN OUT INN VCM  switches
-CwOUT   OUT    VSS 40f
-.ends bertrim
+Xsw     VDD VSS IN OUT OA INN VCM  switches
+CwOA    OA     VSS 40f
+.ends amplifier
