@@ -11,16 +11,18 @@ Vin     in_src   0  dc {vdd/2}
 * The beta multiplier's current flows through its source resistor (nr), and
 * the CTAT share of the trim DAC reference through its own resistor (nt), so
 * each node voltage is proportional to the current of its loop.
-save vdd xdut.xbias.nr xdut.xbias.nt
+save vdd xdut.xbias.nr xdut.xbias.nt xdut.pdac
 set nodes = ( nr nt )
 
 * ----------------------------------------------------------------------------
 * fast ramp, 1 us
 * ----------------------------------------------------------------------------
+* The step is held to 50 ns for the settling of PDAC below. At 200 ns the
+* time-step error alone left up to 0.16 mV of ringing on PDAC at 2 to 3 us.
 alterparam ramp=1
 alterparam tramp=1u
 reset
-tran 10n 30u 0 200n
+tran 10n 30u 0 50n
 
 * An aborted transient leaves a short plot, which must not pass.
 let stop = time[length(time) - 1]
@@ -60,6 +62,37 @@ foreach node $nodes
 end
 let delay_us = delay * 1e6
 set fast_delay = "$&delay_us"
+
+* ----------------------------------------------------------------------------
+* DAC gate line, 1 us ramp
+* ----------------------------------------------------------------------------
+* The calibration turns its first DAC units on about 4.2 us after the start
+* of the ramp. 20 uV on PDAC moves the 63 units of full code by 0.012 LSB at
+* ss_cold (gm/Id of a unit 9.7 /V) and by less at the other corners.
+let pdac_bound = 20u
+meas tran pdac_final avg v(xdut.pdac) from=25u to=30u
+meas tran vdd_final  avg v(vdd)       from=25u to=30u
+let pdac_vsg = vdd_final - pdac_final
+if pdac_vsg < 0.3
+  echo "ERROR: PDAC $&pdac_vsg V under vdd, DAC reference not up"
+  quit 1
+end
+
+* first sample after the last one outside the band
+* The figure is late by at most one time step and never early.
+let pdac_outside = time * (abs(v(xdut.pdac) - pdac_final) gt pdac_bound)
+let pdac_last = vecmax(pdac_outside)
+if pdac_last <= 0
+  echo "ERROR: PDAC never leaves its final value, node not saved"
+  quit 1
+end
+if pdac_last > 20u
+  echo "ERROR: PDAC not within 20 uV of its final value by 20 us"
+  quit 1
+end
+let pdac_settle = vecmin(time + (time le pdac_last))
+let pdac_settle_us = pdac_settle * 1e6
+set pdac_figure = "$&pdac_settle_us"
 
 * ----------------------------------------------------------------------------
 * slow ramp, 100 us
@@ -121,6 +154,7 @@ end
 let slow_delay_us = slow_delay * 1e6
 
 echo "delay_us = $fast_delay"
+echo "pdac_settle_us = $pdac_figure"
 echo "slow_delay_us = $&slow_delay_us"
 .endc
 .end

@@ -25,17 +25,21 @@ XMP3   PCAS   PCAS   NC     VDD   sg13_hv_pmos  w=1.25u  l=1u    as=0.425p  ad=0
 * trim DAC reference
 * PDAC sums a PTAT share and a CTAT share, weighted so that the trim LSB
 * follows the input pair's gm over temperature instead of rising with it.
-XMN4   PDAC   NB     VSS    VSS   sg13_hv_nmos  w=1u     l=12u   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u     ; PTAT share, 0.33 uA at tt
-XMP4   PDAC   PDAC   VDD    VDD   sg13_hv_pmos  w=1u     l=4u    as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u  m=8   ; eight DAC units
+* The diode is as large as the array (64 units against 63), so the noise of
+* the reference reaches the DAC output at unity gain. Both shares are scaled
+* with it, which keeps the unit current. An RC filter on PDAC strong enough
+* to do the same does not settle before the first trial.
+XMN4   PDAC   NB     VSS    VSS   sg13_hv_nmos  w=1u     l=12u   as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u  m=8   ; PTAT share, 2.6 uA at tt
+XMP4   PDAC   PDAC   VDD    VDD   sg13_hv_pmos  w=1u     l=4u    as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u  m=64  ; 64 DAC units, 10.8 uA at tt
 
 * CTAT share
 * XMN6 servoes NT to the gate-source voltage of XMN5, so XRT carries the CTAT
 * current. XCT makes ND the dominant pole of that loop.
 XMP5   ND     PBIAS  VDD    VDD   sg13_hv_pmos  w=1u     l=2u    as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u     ; 1 uA into XMN5 at tt
 XMN5   ND     NT     VSS    VSS   sg13_hv_nmos  w=10u    l=2u    as=3.4p    ad=3.4p    ps=20.68u   pd=20.68u    ; VGS 0.61 V at tt, -0.8 mV/C
-XMN6   PDAC   ND     NT     VSS   sg13_hv_nmos  w=4u     l=1u    as=1.36p   ad=1.36p   ps=8.68u    pd=8.68u     ; follower into XRT, drain on PDAC
-XRT    NT     VSS    VSS          rppd          w=0.5u   l=1180u                                                ; 600 kohm, CTAT share 1.0 uA at tt
-XCT    ND     VSS                 cap_cmim      w=18u    l=18u                                                  ; 0.5 pF, 78 deg of loop margin or more
+XMN6   PDAC   ND     NT     VSS   sg13_hv_nmos  w=4u     l=1u    as=1.36p   ad=1.36p   ps=8.68u    pd=8.68u  m=8   ; follower into XRT, drain on PDAC
+XRT    NT     VSS    VSS          rppd          w=0.5u   l=147.25u                                              ; 75 kohm, CTAT share 8.2 uA at tt
+XCT    ND     VSS                 cap_cmim      w=18u    l=18u                                                  ; 0.5 pF, 88 deg of loop margin or more
 
 * wire load estimates
 CwPBIAS  PBIAS  VSS  30f    ; to the op-amp tail and output source
