@@ -7,9 +7,10 @@ bertrim calibrate -- whole circuit, start-up calibration with the logic
 * ----------------------------------------------------------------------------
 * timing
 * ----------------------------------------------------------------------------
-* The own offset is read before the test offset goes on, then the release
-* follows the start-up (0.9 us at worst) and 132 cycles of search. After done
-* the offset and gain are read at gain 10, GAIN is switched to 5, and both are
+* The own offset is read before the test offset goes on. The release follows
+* the reference's start-up (1.65 us at worst) and the DAC reference's settling
+* to 20 uV (2.29 us at worst), then 132 cycles of search. After done the
+* offset and gain are read at gain 10, GAIN is switched to 5, and both are
 * read again there.
 .param ramp=1 tramp=1u
 .param tpre=2u trelease=2.5u

@@ -16,15 +16,19 @@ Vinp    inp     vcm     dc 0
 
 * input network and mode switches at the inverting input
 Rin     in      sum     2k
-Rf      sum     out     20k
 Nnorm   sum     inn     norm    0  switch
 Nshort  vcm     inn     short   0  switch
-Nrst    out     inn     rst     0  switch
+Nrst    oa      inn     rst     0  switch
 Cinn    inn     0       0.3p
 
-* op-amp with its trim DAC, and the comparator on OUT against VCM
-Ncore   vdd 0 inp inn out trim5 trim4 trim3 trim2 trim1 trim0 sign half  opamp
-Ncmp    out vcm cmpout dvdd 0  comparator
+* gain-10 tap, its force and sense gates on
+Rf      sum     tap     20k
+Rforce  oa      tap     136
+Rsense  tap     out     270
+
+* op-amp with its trim DAC, and the comparator on its output against VCM
+Ncore   vdd 0 inp inn oa trim5 trim4 trim3 trim2 trim1 trim0 sign half  opamp
+Ncmp    oa vcm cmpout dvdd 0  comparator
 
 * next stage
 Cload   out     0       2p
