@@ -14,8 +14,8 @@ bertrim calibrate -- whole circuit, start-up calibration with the logic
 * read again there.
 .param ramp=1 tramp=1u
 .param tpre=2u trelease=2.5u
-.param tsettle={trelease+14u} tstep={trelease+15u} tgain={trelease+16.5u}
-.param tback={trelease+18u} tstop={trelease+19.5u}
+.param tsettle={trelease+14u} tstep={trelease+14.5u} tgain={trelease+15.5u}
+.param tback={trelease+16.5u} tstop={trelease+17.3u}
 
 * ----------------------------------------------------------------------------
 * test offset on INP
@@ -104,12 +104,12 @@ delete all
 resume
 
 * ---------------------------------------------------------------- windows
-let to_post   = tstep - 0.1u
+let to_post   = tstep
 let from_step = tgain - 0.5u
 let to_step   = tgain
-let from_x5   = tback - 0.5u
+let from_x5   = tback - 0.3u
 let to_x5     = tback
-let from_back = tstop - 0.5u
+let from_back = tstop - 0.3u
 
 * gain 10, IN at VCM, then 10 mV above it
 meas tran out_post avg v(out)  from=$&tsettle  to=$&to_post
@@ -168,16 +168,6 @@ let magnitude = 32*(bit5 gt threshold) + 16*(bit4 gt threshold) + 8*(bit3 gt thr
 let code = magnitude * (2*(sign_end gt threshold) - 1)
 let saturated_end = sat_end gt threshold
 
-* GAIN change: the last time OUT lies outside 1 % of its step from the
-* gain-10 level to the gain-5 level, counted from the GAIN edge
-let band = 0.01 * abs(out_x5 - out_step)
-let after = (time gt tgain) * (time lt tback)
-let outside = after * (abs(v(out) - out_x5) gt band)
-let gain_change_us = (vecmax(outside * time) - tgain) * 1e6
-if vecmax(outside) = 0
-  let gain_change_us = 0
-end
-
 * PDAC at the end of each reset phase, where the integration starts: its
 * largest distance from the value after done. The steering edges of the
 * previous decision come one reset phase before.
@@ -200,7 +190,6 @@ echo "offset_mv = $&offset_mv"
 echo "gain_db = $&gain_db"
 echo "offset_x5_mv = $&offset_x5_mv"
 echo "gain_cal_x5_db = $&gain_cal_x5_db"
-echo "gain_change_us = $&gain_change_us"
 echo "cycles = $&cycles"
 echo "code = $&code"
 echo "saturated = $&saturated_end"

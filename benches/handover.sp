@@ -41,20 +41,27 @@ Vtapb20  tapb20   0        {dvdd}
 Vtapb40  tapb40   0        {dvdd}
 
 * sequenced pins, 1 ns edges through 100 ohm
-* They hold reset mode for the static points, and the control script loads the
-* decision sequence before the transients.
-Vrst     rst_src  0        pwl(0 {dvdd} 1u {dvdd})
-Vrstb    rstb_src 0        pwl(0 0 1u 0)
-Vshort   sh_src   0        pwl(0 0 1u 0)
-Vshortb  shb_src  0        pwl(0 {dvdd} 1u {dvdd})
-Vclk     clk_src  0        pwl(0 0 1u 0)
-Vclkb    clkb_src 0        pwl(0 {dvdd} 1u {dvdd})
+* Their DC values hold reset mode for the operating points. In the transient
+* each repeats one decision slot of 1.6 us in 100 ns cycles: decide, 3 reset,
+* hand-over, 10 integrate, strobe. Every slot starts from wherever the
+* previous strobe left the op-amp output (OA), as in the search.
+Vrst     rst_src  0        dc {dvdd} pulse(0 {dvdd} 100n 1n 1n 399n 1600n)
+Vrstb    rstb_src 0        dc 0      pulse({dvdd} 0 100n 1n 1n 399n 1600n)
+Vshort   sh_src   0        dc 0      pulse({dvdd} 0 0 1n 1n 399n 1600n)
+Vshortb  shb_src  0        dc {dvdd} pulse(0 {dvdd} 0 1n 1n 399n 1600n)
+Vclk     clk_src  0        dc 0      pulse(0 {dvdd} 1500n 1n 1n 99n 1600n)
+Vclkb    clkb_src 0        dc {dvdd} pulse({dvdd} 0 1500n 1n 1n 99n 1600n)
 Rrst     rst_src  rst      100
 Rrstb    rstb_src rstb     100
 Rshort   sh_src   short    100
 Rshortb  shb_src  shortb   100
 Rclk     clk_src  cmpclk   100
 Rclkb    clkb_src cmpclkb  100
+
+* at most nine decision slots: the null, four window steps, four bisections
+.param slots=9
+.tran 1n {slots*1600n} 0 20n
+.csparam slots={slots}
 
 .control
 save xdut.oa inp vcm cmpout dvdd
@@ -269,17 +276,6 @@ end
 let x_null = x1
 
 * ---------------------------------------------------------------- decision sequence
-* One decision slot after the previous one, in 100 ns cycles: decide, 3 reset,
-* hand-over, 10 integrate, strobe. The initial point is integrate mode, so OA
-* enters reset from wherever the previous strobe left it. Each transient ends
-* with the strobe cycle, where the logic takes the decision.
-alter @vrst[pwl]    = [ 0 0 100n 0 101n $&dv 500n $&dv 501n 0 ]
-alter @vrstb[pwl]   = [ 0 $&dv 100n $&dv 101n 0 500n 0 501n $&dv ]
-alter @vshort[pwl]  = [ 0 $&dv 1n 0 400n 0 401n $&dv 1600n $&dv 1601n 0 ]
-alter @vshortb[pwl] = [ 0 0 1n $&dv 400n $&dv 401n 0 1600n 0 1601n $&dv ]
-alter @vclk[pwl]    = [ 0 0 1500n 0 1501n $&dv 1600n $&dv 1601n 0 ]
-alter @vclkb[pwl]   = [ 0 $&dv 1500n $&dv 1501n 0 1600n 0 1601n $&dv ]
-
 * flip point on INP at code k
 * The decision at the null gives the side of the flip, and a second one 0.125
 * LSB further (2.5 times the limit) closes the window. Four bisections then
@@ -288,33 +284,37 @@ alter @vclkb[pwl]   = [ 0 $&dv 1500n $&dv 1501n 0 1600n 0 1601n $&dv ]
 * A code step moves the residual by one LSB as a step of INP does, so the
 * decisions at codes k - 1 and k + 1 with INP at VCM are covered by the same
 * search and are not run on their own.
+* The slots run in one transient, which pauses at the end of each strobe
+* cycle, takes the decision, and moves INP for the next slot.
 let x = x_null
 let trial = 0
 let width = 0
 let found = 0
 let bisections = 0
 while bisections < 4
-  alter vinp dc = $&x
-  tran 1n 1600n 0 20n
-  strcmp stale "$curplot" "const"
-  if $stale = 0
-    echo "ERROR: no transient at INP offset $&x"
+  if trial ge slots
+    echo "ERROR: decision slots used up before four bisections"
     quit 1
   end
+  alter vinp dc = $&x
+  let slot_end = (trial + 1) * 1600n
+  delete all
+  stop when time > $&slot_end
+  if trial = 0
+    run
+  else
+    resume
+  end
+  let t_strobe = slot_end - 100n
   let t_end = time[length(time) - 1]
-  let out_end = v(cmpout)[length(time) - 1]
-  let count = floor(mean(time le 1.5e-6) * length(time) + 0.5)
-  let t_strobe = time[count - 1]
-  let y = v(xdut.oa)[count - 1] - v(vcm)[count - 1]
-  destroy all
-  if t_end lt 1.599e-6
+  if t_end lt slot_end
     echo "ERROR: transient stopped early at INP offset $&x"
     quit 1
   end
-  if t_strobe lt 1.499e-6
-    echo "ERROR: no time point at the strobe at INP offset $&x"
-    quit 1
-  end
+  meas tran out_end find v(cmpout) at=$&slot_end
+  meas tran oa_strobe find v(xdut.oa) at=$&t_strobe
+  meas tran vcm_strobe find v(vcm) at=$&t_strobe
+  let y = oa_strobe - vcm_strobe
   if abs(out_end - dv / 2) lt 0.4 * dv
     echo "ERROR: comparator undecided at the end of its strobe cycle at INP offset $&x"
     quit 1

@@ -1,19 +1,22 @@
 * ============================================================================
-* loop_break.spice -- top-cell loop broken at the op-amp output
+* loop_break.spice -- amplifier loop broken at the op-amp output
 * ============================================================================
-.include fixture.spice
-.include controls.spice
-
-Vin     in_src   0  dc {vdd/2+vcm_shift}
+.include ../cells/amplifier.spice
 
 * ----------------------------------------------------------------------------
 * loop copy
 * ----------------------------------------------------------------------------
-* The loop closes inside the top cell, so the blocks are placed here as the top
-* cell places them and the loop is broken at the op-amp output. The fixture's
-* own top cell stays in the deck and only shares the supplies and sources.
+* The loop closes inside the amplifier level, so its blocks are placed here as
+* that level places them, and the loop is broken at the op-amp output. The
+* level shifters only hold static switch controls here, so the gates are tied
+* to the rails they would drive.
 
-* source, common mode and load, as in the fixture
+* supplies, common mode from 500 ohm, IN at VCM through the mixer's 200 ohm
+.param vcm_shift=0
+Vvdd    vdd      0      dc {vdd}
+Vdvdd   dvdd     0      dc {dvdd}
+Vcm     vcm_src  0      dc {vdd/2+vcm_shift}
+Vin     in_src   0      dc {vdd/2+vcm_shift}
 Rsrcl   in_src   inl    200
 Csrcl   inl      0      1p
 Rcml    vcm_src  vcml   500

@@ -33,16 +33,27 @@ end
 set gains = ( 10 5 20 40 )
 set codes = ( 0 63 -63 )
 set previous = "$curplot"
+
+* The mixer's 200 ohm is made noiseless, so only the amplifier is counted.
+alter Rsrc noisy=0
+
+* Settings and codes go onto the static control sources with alter, because
+* a reset would reload the circuit and bring the source's noise back.
 foreach setting $gains
   set en_worst = 0
   foreach code $codes
-    alterparam gain=$setting
-    alterparam code=$code
-    reset
-
-    * The mixer's 200 ohm is made noiseless, so only the amplifier is counted.
-    * A reset restores it, so it is altered after every reset.
-    alter Rsrc noisy=0
+    let dv = @vdvdd[dc]
+    foreach tap 5 10 20 40
+      if $tap = $setting
+        alter vtap$tap dc = $&dv
+        alter vtapb$tap dc = 0
+      else
+        alter vtap$tap dc = 0
+        alter vtapb$tap dc = $&dv
+      end
+    end
+    let code = $code
+    source $ROOT/benches/set_code.ngs
     ac lin 1 1e6 1e6
     strcmp stale "$curplot" "$previous"
     if $stale = 0
