@@ -82,5 +82,37 @@ foreach setting $gains
     echo "en_x{$setting}_nv = $en_worst"
   end
 end
+
+* ----------------------------------------------------------------------------
+* noise of one decision, an estimate
+* ----------------------------------------------------------------------------
+* ngspice's devices are silent in a transient, so the decisions of the
+* search see no noise. In reset mode the op-amp is a unity-gain follower, so
+* its output noise is its input noise within its bandwidth. Integrating for
+* 1 us weights that density by sinc^2 (pi f T). The code is 63, where the DAC
+* units add the most, and the sweep starts at 1 kHz, below which the noise
+* acts as an offset for the whole search.
+let dv = @vdvdd[dc]
+alter vnorm dc = 0
+alter vnormb dc = $&dv
+alter vrst dc = $&dv
+alter vrstb dc = 0
+let code = 63
+source $ROOT/benches/set_code.ngs
+set before = "$curplot"
+noise v(xdut.xamp.oa) Vin dec 20 1k 100Meg
+strcmp stale "$curplot" "$before"
+if $stale = 0
+  echo "ERROR: no noise sweep in reset mode"
+  quit 1
+end
+* the spectra, one plot before the integrated totals
+setplot previous
+let window = 1u
+let phase = pi * frequency * window
+let weighted = onoise_spectrum^2 * (sin(phase) / phase)^2
+let power = integ(weighted)
+let decision_noise_uv = 1e6 * sqrt(power[length(power) - 1])
+echo "decision_noise_uv = $&decision_noise_uv"
 .endc
 .end

@@ -178,7 +178,7 @@ XSH      BUS    HB    GH     VDD  sg13_hv_pmos  w=1u   l=0.4u  as=0.34p ad=0.34p
 XDH      VSS    H     GH     VDD  sg13_hv_pmos  w=1u   l=0.4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sign, bus to TRIMA when S is high
-XSA      TRIMA  SB    BUS    VDD  sg13_hv_pmos  w=2u   l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 16 uA full scale, bus under 1.7 V
+XSA      TRIMA  SB    BUS    VDD  sg13_hv_pmos  w=2u   l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10.7 uA full scale at tt, bus under 1.7 V
 XSB      TRIMB  S     BUS    VDD  sg13_hv_pmos  w=2u   l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends trimdac

@@ -138,28 +138,34 @@ wrdata calibration.dat swing code v(done)
 # closed-loop response
 # ----------------------------------------------------------------------------
 
+GAINS = (5, 10, 20, 40)
+
+
 def plot_response():
     deck = bench_deck("ac")
-    control = """
+    control = "\n".join(f"""
+alterparam gain={setting}
+reset
 ac dec 50 10k 1G
-let gain = db(v(out))
-let phase = 180/pi*cph(v(out))
-wrdata response.dat gain phase
-"""
+let gain = db(v(out)/v(in))
+let phase = 180/pi*cph(v(out)/v(in))
+wrdata response_{setting}.dat gain phase
+""" for setting in GAINS)
     folder, _ = rerun(deck, "plot_response", control)
-    frequency, gain, phase = read_columns(os.path.join(folder, "response.dat"), 2)
-    frequency_mhz = [f / 1e6 for f in frequency]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.semilogx(frequency_mhz, gain, linewidth=0.9)
-    upper.axhline(gain[0] - 3, color="grey", linewidth=0.5, linestyle="--")
+    for setting in GAINS:
+        frequency, gain, phase = read_columns(os.path.join(folder, f"response_{setting}.dat"), 2)
+        frequency_mhz = [f / 1e6 for f in frequency]
+        upper.semilogx(frequency_mhz, gain, linewidth=0.9, label=f"gain {setting}")
+        lower.semilogx(frequency_mhz, phase, linewidth=0.9)
     upper.set_ylabel("gain (dB)")
+    upper.legend(loc="lower left", fontsize=7)
     upper.grid(True, which="both", linewidth=0.3)
-    lower.semilogx(frequency_mhz, phase, linewidth=0.9)
     lower.set_ylabel("phase (deg)")
     lower.set_xlabel("frequency (MHz)")
     lower.grid(True, which="both", linewidth=0.3)
-    save(figure, "response.png", f"Closed-loop response from the source EMF at {CORNER}")
+    save(figure, "response.png", f"Closed-loop response from the IN pin at {CORNER}")
 
 
 # ----------------------------------------------------------------------------
@@ -203,14 +209,14 @@ wrdata noise_out.dat onoise_spectrum
 def plot_trim():
     deck = bench_deck("trim")
     control = """
-save out inp
+save xdut.xamp.oa vcm
 alterparam mode=1
 let code = -63
 while code < 64
   alterparam code=$&code
   reset
   op
-  let offset = 1000 * (v(out) - v(inp))
+  let offset = 1000 * (v(xdut.xamp.oa) - v(vcm))
   echo "point $&code $&offset"
   let code = code + 1
 end

@@ -43,7 +43,8 @@ LABEL = 25
 # ----------------------------------------------------------------------------
 # matching patterns
 # ----------------------------------------------------------------------------
-# d is a dummy. Pair: A is XM1 (INN), B is XM2 (INP), each 4 devices of 50/1.
+# d is a dummy. Pair rows from the bottom up: A is XM1 (INN), B is XM2 (INP),
+# each 4 devices of 50/1.
 # Mirror: A is XM3 (diode), B is XM4, each 2 devices of 4/1.
 PAIR   = ["dABBAd",
           "dBAABd"]

@@ -23,7 +23,7 @@ The op-amp blocks are placed as the table below gives, from the bottom up, and t
 
 ## 2. Matching
 
-Each pattern is one table in layout/core.py. In the input pair, A is XM1 (INN) and B is XM2 (INP), and the two rows are dABBAd over dBAABd, so both sides share one centroid in both directions. The mirror row is dABBAd with A the diode XM3. Every dummy has its gate, source and drain on one net (TAIL, VSS or VDD), so LVS drops it.
+Each pattern is one table in layout/core.py. In the input pair, A is XM1 (INN) and B is XM2 (INP), and the two rows are dBAABd over dABBAd (dABBAd is the lower row), so both sides share one centroid in both directions. The mirror row is dABBAd with A the diode XM3. Every dummy has its gate, source and drain on one net (TAIL, VSS or VDD), so LVS drops it.
 
 The trim units fill an 8 by 8 array inside a ring of 36 dummy places. Every group is point-symmetric about the array's centre, and G4 and G5 are spread over the outer ring of the array. The rows of the table are given below from the top, with H the half cell.
 
