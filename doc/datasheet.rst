@@ -11,45 +11,58 @@ bertrim datasheet
 
 bertrim is a baseband amplifier for the receive channel of a 60 or 122 GHz
 FMCW radar transceiver in IHP SG13G2 on a 3.3 V supply. It amplifies the
-mixer's beat signal by -10 (20 dB) through an inverting rppd feedback network
-around a two-stage Miller op-amp with a PMOS input pair and a nulling
-resistor. At start-up it removes its own input offset by a
-successive-approximation search of a 7-bit sign-magnitude trim code. During
-the search the op-amp runs open loop and serves as the comparator's
-preamplifier, and a current-steering trim DAC on the first-stage load moves
-its offset in steps of about 0.27 mV. The offset left after calibration is at
-most 0.4 mV at every corner and mismatch sample.
+mixer's beat signal by -5, -10, -20 or -40 (14 to 32 dB), set by two logic
+pins, through an inverting rppd feedback string around a two-stage Miller
+op-amp with a PMOS input pair and a nulling resistor. Gain 10 is the
+specification's setting, at which every specification row is judged. At
+start-up it removes its own input offset by a successive-approximation
+search of a 7-bit sign-magnitude trim code. During the search the op-amp runs
+open loop and serves as the comparator's preamplifier, and a current-steering
+trim DAC on the first-stage load moves its offset in steps of about 0.27 mV.
+The offset left after calibration is at most 0.4 mV at every corner and
+mismatch sample.
 
 The analog blocks are hand-written SPICE subcircuits with sg13_hv MOS, rppd
 and cap_cmim only. The op-amp and the trim DAC form one drawn core, and every
-whole-circuit figure below uses its C-only extraction. The search logic is
-synthesisable SystemVerilog that runs from a 10 MHz clock on the 1.2 V logic
-supply and drives the analog switches through level shifters.
+whole-circuit figure below uses its C-only extraction. The search and the gain
+decode are synthesisable SystemVerilog that runs from a 10 MHz clock on the
+1.2 V logic supply and drives the analog switches through level shifters.
 
 2. Block diagram
 ================
 
 The diagram below shows the signal path in normal mode and the calibration
-loop. The three mode switches sit at the inverting input.
+loop. The three mode switches sit at the inverting input, and the tap
+switches at the feedback string.
 
 .. code-block:: text
 
-                     Rf (rppd, 10 units of Rin)
-               +--------/\/\/\--------------+
-               |                            |
-    IN --Rin---+--[S_norm]--+               |
-                   VCM--[S_short]--+ INN    |
-               OUT--[S_rst]--------+--|\    |
-                                      | >---+------------------ OUT (2 pF)
-    INP (tied to VCM in use) ---------|/    |
-                                   opamp    +---> comparator INP
-           trimdac --> first-stage load     VCM ---> comparator INN
-             ^  sign, 6 bits, half unit          | CMPOUT (dvdd)
-             |                                   v
-       levelshift (dvdd to vdd) <------- sar_cal (SystemVerilog, dvdd)
-             |                                   ^ clk 10 MHz, rst_n
-       S_norm, S_short, S_rst, comparator clock
+                Rf string: 40 units of Rin, taps after 5, 10, 20 and 40
+             +--/\/\/\--+--/\/\/\--+-- ... --+  (no current beyond the tap)
+             |          |
+             |         tap ---[sense]--------------------- OUT (2 pF)
+             |          |
+             |       [force]
+             |          |
+    IN -Rin--+ SUM      +--------- OA ----------------+
+             |                                        |
+             +--[S_norm]--+                           |
+          VCM---[S_short]-+ INN                       |
+           OA---[S_rst]---+----|\                     |
+                               | >--------------------+---> comparator INP
+     VCM (INP, tied inside) ---|/  opamp                    VCM ---> INN
+                                                             | CMPOUT
+       trimdac --> first-stage load                          v
+         ^  sign, 6 bits, half unit       bertrim_ctrl (sar_cal, mode_ctrl)
+         |                                ^ clk 10 MHz, rst_n, GAIN[1:0]
+       levelshift (dvdd to vdd) <---------+
+       trim code, S_norm, S_short, S_rst, comparator clock, taps
        bias (beta multiplier, start-up leg) --> opamp, trimdac
+
+The force switch of the selected tap joins the op-amp's output node (OA) to
+the tap inside the loop, so its resistance sets no gain. The sense switch
+joins the tap to the OUT pin and carries only the load current. The
+comparator and S_rst stay on OA.
 
 The blocks are listed in the table below, one file each.
 
@@ -78,16 +91,21 @@ The blocks are listed in the table below, one file each.
      - StrongARM latch with SR latch and dvdd output
    * - switches
      - ``cells/switches.spice``
-     - Rin, Rf and the mode switches S_norm, S_short and S_rst
+     - Rin, the feedback string of 40 units with four tap pairs, and the
+       mode switches S_norm, S_short and S_rst
    * - levelshift
      - ``cells/levelshift.spice``
-     - dvdd to vdd level shifter, one per control bit
+     - dvdd to vdd level shifter, one per control bit (16)
+   * - amplifier
+     - ``cells/amplifier.spice``
+     - Every analog block and the wire-load estimates, with the op-amp's
+       INP as a port for test benches
    * - bertrim
      - ``cells/bertrim.spice``
-     - Top cell
-   * - sar_cal
-     - ``rtl/sar_cal.sv``
-     - Calibration sequence and search
+     - Top cell, the amplifier with INP tied to VCM
+   * - bertrim_ctrl
+     - ``rtl/bertrim_ctrl.sv``, ``rtl/sar_cal.sv``, ``rtl/mode_ctrl.sv``
+     - Calibration sequence and search, and the GAIN decode
    * - model
      - ``model/bertrim.va``
      - Behavioural model of the core and comparator (OpenVAF)
@@ -97,7 +115,10 @@ The blocks are listed in the table below, one file each.
 
 The top cell ``bertrim`` has the pins below. Every logic input is at dvdd
 level and comes with its complement (TRIMB5 to TRIMB0, SIGNB, HALFB, NORMB,
-SHORTB, RSTB, CMPCLKB), because each passes through its own level shifter.
+SHORTB, RSTB, CMPCLKB, TAPB5 to TAPB40), because each passes through its own
+level shifter. The op-amp's non-inverting input is tied to VCM inside the top
+cell. The level below, ``amplifier``, brings it out as INP for the benches
+that apply a test offset.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +138,7 @@ SHORTB, RSTB, CMPCLKB), because each passes through its own level shifter.
      - supply
      - 1.08 V
      - 1.32 V
-     - Logic supply of sar_cal and the level shifters
+     - Logic supply of the logic and the level shifters
    * - VSS
      - supply
      - 0
@@ -125,24 +146,19 @@ SHORTB, RSTB, CMPCLKB), because each passes through its own level shifter.
      - Ground
    * - VCM
      - analog input
-     - vdd/2
-     - vdd/2
-     - Common mode, from a 500 ohm source
-   * - INP
-     - analog input
-     - VCM
-     - VCM
-     - Op-amp non-inverting input, tied to VCM in use
+     - vdd/2 - 50 mV
+     - vdd/2 + 50 mV
+     - Common mode, from at most 500 ohm (section 4)
    * - IN
      - analog input
      - VCM - 60 mV
      - VCM + 60 mV
-     - Signal from the mixer, for the linear output range
+     - Signal from the mixer, for the linear output range at gain 10
    * - OUT
      - analog output
      - VCM - 0.6 V
      - VCM + 0.6 V
-     - Amplified signal, gain -10, linear range
+     - Amplified signal, linear range
    * - TRIM5 to TRIM0
      - logic input
      - 0
@@ -168,13 +184,18 @@ SHORTB, RSTB, CMPCLKB), because each passes through its own level shifter.
      - 0
      - dvdd
      - Comparator clock, high to evaluate
+   * - TAP5, TAP10, TAP20, TAP40
+     - logic input
+     - 0
+     - dvdd
+     - Tap pairs of gains 5, 10, 20 and 40, exactly one high
    * - CMPOUT
      - logic output
      - 0
      - dvdd
-     - Comparator decision, high when OUT was above VCM
+     - Comparator decision, high when OA was above VCM
 
-The logic block ``sar_cal`` has the ports below.
+The logic top ``bertrim_ctrl`` has the ports below.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +213,9 @@ The logic block ``sar_cal`` has the ports below.
    * - cmp
      - input
      - Comparator decision (CMPOUT)
+   * - gain[1:0]
+     - input
+     - Gain setting, static (table in section 5.3)
    * - trim[5:0], sign, half
      - output
      - Trim code and half-unit cell
@@ -201,9 +225,18 @@ The logic block ``sar_cal`` has the ports below.
    * - cmpclk
      - output
      - Comparator clock
+   * - tap[3:0]
+     - output
+     - One-hot taps of gains 5, 10, 20 and 40, decoded from gain without a
+       clock, so they follow the pins through reset
    * - done
      - output
      - Calibration finished, normal mode selected
+   * - saturated
+     - output
+     - Asserted with done when the rounding decision still found the
+       residual of its first sign at code 63, so the offset lay beyond the
+       trim range. Cleared by reset
 
 4. Operating conditions
 =======================
@@ -233,7 +266,7 @@ stage.
      -
    * - VCM source
      - vdd/2 from 500 ohm
-     -
+     - vdd/2 +- 50 mV, at most 500 ohm
    * - Load at OUT
      - 2 pF
      -
@@ -275,7 +308,27 @@ otherwise.
 
 Mismatch samples are drawn by signoff with fixed seeds (8 per corner where a
 row asks for samples). Six crossed corners at 3.0 V were run outside the
-locked set, and are given in section 5.4.
+locked set, and are given in section 5.6.
+
+VCM feeds the input pair's gate and S_short directly, so its source sets two
+specification rows. The benches drive it from an ideal vdd/2 through 500 ohm,
+whose thermal noise is 2.9 nV/rtHz. That noise reaches OUT with the noise gain
+(10.1 at gain 10 with the 200 ohm source), so it adds about 2.9 nV/rtHz at the
+IN pin, and it is counted in every noise figure. At ff_hot, where the noise
+rows are closest to their limit (section 5.3), they leave room for about 11
+nV/rtHz of further noise on VCM at gain 5 and 14 nV/rtHz at gain 10. The DC
+range of VCM is vdd/2 +- 50 mV, because the input pair's tail has about 0.1 V
+of headroom above vdd/2 at ss_cold. The rows at both ends of that range are
+given in section 5.7.
+
+The logic must be powered and held in reset before the amplifier is used.
+With DVDD off, every level shifter's latch holds whatever state it powered up
+in, so S_rst, S_short, S_norm and any tap can be on together, OUT is
+undefined and OA can drive VCM through S_rst and S_short. DVDD must therefore
+come up no later than VDD, with rst_n low. While rst_n is low the logic
+selects normal mode with code zero and the tap that the GAIN pins select, so
+the amplifier works uncalibrated. rst_n is released once both supplies and the
+reference have settled, and calibration then runs by itself.
 
 5. Electrical characteristics
 =============================
@@ -283,10 +336,10 @@ locked set, and are given in section 5.4.
 5.1 Source of the figures
 -------------------------
 
-Unless a table says otherwise, every figure in sections 5 to 9 comes from one
-run of ``make signoff`` (``signoff run`` on ``signoff/core.toml`` and
-``signoff/bertrim.toml``) on commit 6aca8ed, on 2026-12-20. The source column
-marks each figure as one of the following.
+Unless a table says otherwise, every figure in sections 5 to 9 comes from the
+CI run of commit 96feab8 (``.ci/run`` on a clean clone, which runs
+``signoff run`` on ``signoff/core.toml`` and ``signoff/bertrim.toml``), on
+2026-12-20. The source column marks each figure as one of the following.
 
 .. list-table::
    :header-rows: 1
@@ -308,16 +361,23 @@ marks each figure as one of the following.
      - The logic alone, in ngspice around the model, in Icarus, or in the
        OpenROAD flow
 
+Noise figures are referred to the IN pin with the mixer's 200 ohm made
+noiseless, so they count the amplifier alone. Referred to the source EMF they
+are about 10 % higher, because the 200 ohm source divides the signal against
+Rin. Every noise figure is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
 5.2 Specification rows
 ----------------------
 
-The table below gives each row of the specification. Minimum and maximum are
-taken over the three corners and, where the row asks for them, over 8
-fixed-seed mismatch samples at each corner. Typical is the nominal tt run.
+The table below gives each row of the specification at gain 10. Minimum and
+maximum are taken over the three corners and, where the row asks for them,
+over 8 fixed-seed mismatch samples at each corner. Typical is the nominal tt
+run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 27 9 9 9 9 17 10 10
+   :widths: 33 9 9 9 8 14 10 8
 
    * - Parameter
      - Min
@@ -328,32 +388,32 @@ fixed-seed mismatch samples at each corner. Typical is the nominal tt run.
      - Source
      - Row
    * - Offset after calibration, tt alone
-     -
-     - 0.057
-     -
+     - 
+     - 0.128
+     - 
      - mV
      - at most 0.4
      - extraction
      - function_tt
    * - Offset after calibration
-     - 0.038
-     - 0.057
-     - 0.071
+     - 0.118
+     - 0.128
+     - 0.129
      - mV
      - at most 0.4
      - extraction
      - offset_cal
    * - Offset after calibration, 8 samples per corner
-     - 0.0002
-     -
-     - 0.176
+     - 0.0029
+     - 
+     - 0.1627
      - mV
      - at most 0.4
      - extraction
      - offset_cal_mismatch
    * - Offset before trim, 8 samples per corner
      - 0.24
-     -
+     - 
      - 2.99
      - mV
      - reported
@@ -367,48 +427,48 @@ fixed-seed mismatch samples at each corner. Typical is the nominal tt run.
      - at most 200
      - extraction
      - cal_cycles
-   * - Gain from the IN pin
-     - 19.968
-     - 19.975
-     - 19.977
+   * - Gain from the IN pin after calibration
+     - 19.969
+     - 19.976
+     - 19.978
      - dB
      - 19.8 to 20.2
      - extraction
      - gain
    * - Closed-loop -3 dB bandwidth
-     - 4.947
-     - 5.765
-     - 6.945
+     - 5.104
+     - 5.958
+     - 7.206
      - MHz
      - at least 4
      - extraction
      - bandwidth
    * - Phase margin, gain-10 loop
-     - 85.8
-     - 86.9
-     - 87.7
+     - 83.2
+     - 84.5
+     - 85.2
      - deg
      - at least 55
      - extraction
      - phase_margin
    * - Input noise at 1 MHz, worst of codes 0, 63 and -63
-     - 12.66
-     - 13.67
-     - 14.88
+     - 11.65
+     - 12.69
+     - 14.00
      - nV/rtHz
      - at most 20
      - extraction
      - noise
    * - Supply current, normal mode
-     -
-     - 0.471
-     -
+     - 
+     - 0.480
+     - 
      - mA
      - at most 1.5 at tt
      - extraction
      - supply_current
    * - Trim range, smaller sign
-     - 16.49
+     - 16.50
      - 17.00
      - 17.20
      - mV
@@ -417,7 +477,7 @@ fixed-seed mismatch samples at each corner. Typical is the nominal tt run.
      - trim_range
    * - Trim LSB, positive codes
      - 0.2667
-     - 0.2737
+     - 0.2738
      - 0.2766
      - mV
      - 0.20 to 0.30
@@ -434,77 +494,269 @@ fixed-seed mismatch samples at each corner. Typical is the nominal tt run.
    * - Start-up after a 1 us supply ramp
      - 0.96
      - 1.26
-     - 1.63
+     - 1.65
      - us
      - at most 10
      - extraction
      - startup
    * - Offset drift after a 27 C calibration, -40 to 85 C, 8 samples at tt
-     - 0.22
-     -
-     - 1.86
+     - 0.23
+     - 
+     - 1.85
      - uV/C
      - at most 5 (stretch)
      - extraction
      - drift
    * - THD at 1 MHz, 1 Vpp output, tt
-     -
-     - -66.3
-     -
+     - 
+     - -65.0
+     - 
      - dBc
      - at most -60 (stretch)
      - extraction
      - thd
    * - Model bandwidth against the transistors
-     - 0.99
-     - 1.30
-     - 1.64
+     - 4.06
+     - 4.52
+     - 5.20
      - %
      - at most 10
      - model
      - model_bandwidth
    * - Logic bench failures
-     -
+     - 
      - 0
-     -
-     -
+     - 
+     - 
      - 0
      - logic
      - logic_bench
    * - Unknown outputs after reset
-     -
+     - 
      - 0
-     -
-     -
+     - 
+     - 
      - 0
      - logic
      - logic_reset
    * - Setup slack, slow and fast corners
-     -
-     - 67.96
-     -
+     - 
+     - 39.26
+     - 
      - ns
      - at least 0
      - logic
      - flow_setup
    * - Hold slack, slow and fast corners
-     -
-     - 0.099
-     -
+     - 
+     - 0.115
+     - 
      - ns
      - at least 0
      - logic
      - flow_hold
    * - Router violations
-     -
+     - 
      - 0
-     -
-     -
+     - 
+     - 
      - 0
      - logic
      - flow_route
 
-5.3 Project rows
+5.3 Gain settings
+-----------------
+
+GAIN[1:0] selects the tap of the feedback string, and with it the gain. Rin
+is one 2 kohm unit at every setting, so the mixer's load and the input
+resistor's noise do not change. Every gain is a ratio of identical rppd
+units, and the tap's force switch sits inside the loop. The settings are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 18 22 22
+
+   * - GAIN[1:0]
+     - Gain
+     - dB
+     - Rf (units of Rin)
+     - Noise gain with 200 ohm source
+     - Bandwidth, tt (MHz)
+   * - 00
+     - 5
+     - 13.98
+     - 5
+     - 5.55
+     - 10.41
+   * - 01
+     - 10
+     - 20.00
+     - 10
+     - 10.09
+     - 5.96
+   * - 10
+     - 20
+     - 26.02
+     - 20
+     - 19.18
+     - 3.22
+   * - 11
+     - 40
+     - 32.04
+     - 40
+     - 37.36
+     - 1.68
+
+The rows of the settings are project rows in ``signoff/bertrim.toml``, at
+every corner unless they say otherwise. The offset at gain 5 is read in each
+calibrate run after done, with GAIN switched from 01 to 00, because the noise
+gain over the gain (1.11 against 1.01 at gain 10) makes it the worst setting.
+The gain change is read in its own short bench, GAIN from 10 to 40 and from
+40 to 5 with 10 mV at IN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 33 9 9 9 8 14 10 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+     - Row
+   * - Gain from the IN pin, gain 5
+     - 13.950
+     - 13.957
+     - 13.959
+     - dB
+     - 13.779 to 14.179
+     - extraction
+     - gain_x5
+   * - Gain from the IN pin, gain 10
+     - 19.970
+     - 19.976
+     - 19.978
+     - dB
+     - 19.8 to 20.2
+     - extraction
+     - gain_x10
+   * - Gain from the IN pin, gain 20
+     - 25.984
+     - 25.992
+     - 25.995
+     - dB
+     - 25.821 to 26.221
+     - extraction
+     - gain_x20
+   * - Gain from the IN pin, gain 40
+     - 31.991
+     - 32.002
+     - 32.005
+     - dB
+     - 31.841 to 32.241
+     - extraction
+     - gain_x40
+   * - Closed-loop -3 dB bandwidth, gain 5
+     - 8.86
+     - 10.41
+     - 12.71
+     - MHz
+     - at least 7
+     - extraction
+     - bandwidth_x5
+   * - Closed-loop -3 dB bandwidth, gain 20
+     - 2.77
+     - 3.22
+     - 3.87
+     - MHz
+     - at least 2
+     - extraction
+     - bandwidth_x20
+   * - Closed-loop -3 dB bandwidth, gain 40
+     - 1.449
+     - 1.681
+     - 2.014
+     - MHz
+     - at least 1
+     - extraction
+     - bandwidth_x40
+   * - Phase margin, gain 5
+     - 81.9
+     - 84.0
+     - 85.1
+     - deg
+     - at least 55
+     - extraction
+     - phase_margin_x5
+   * - Phase margin, gain 20
+     - 84.3
+     - 85.2
+     - 85.6
+     - deg
+     - at least 55
+     - extraction
+     - phase_margin_x20
+   * - Phase margin, gain 40
+     - 85.0
+     - 85.6
+     - 85.9
+     - deg
+     - at least 55
+     - extraction
+     - phase_margin_x40
+   * - Input noise at 1 MHz, gain 5
+     - 12.67
+     - 13.82
+     - 15.27
+     - nV/rtHz
+     - at most 20
+     - extraction
+     - noise_x5
+   * - Input noise at 1 MHz, gain 20
+     - 11.21
+     - 12.20
+     - 13.44
+     - nV/rtHz
+     - at most 20
+     - extraction
+     - noise_x20
+   * - Input noise at 1 MHz, gain 40
+     - 11.18
+     - 12.14
+     - 13.34
+     - nV/rtHz
+     - at most 20
+     - extraction
+     - noise_x40
+   * - Offset after calibration, read at gain 5
+     - 0.130
+     - 0.140
+     - 0.141
+     - mV
+     - at most 0.4
+     - extraction
+     - offset_cal_x5
+   * - The same, 8 samples per corner
+     - 0.0032
+     - 
+     - 0.1788
+     - mV
+     - at most 0.4
+     - extraction
+     - offset_cal_x5_mismatch
+   * - Settling of OUT to 1 % after a GAIN change, tt
+     - 
+     - 0.39
+     - 
+     - us
+     - at most 2
+     - extraction
+     - gain_change
+
+5.4 Project rows
 ----------------
 
 The rows below are the project's own. They hold the stability and start-up of
@@ -523,18 +775,18 @@ depend on.
      - Limit
      - Source
      - Row
-   * - Reset follower phase margin, through S_rst
-     - 70.3
-     - 76.9
-     - 80.2
+   * - Reset follower phase margin, through S_rst, gain-5 tap
+     - 74.6
+     - 80.9
+     - 86.1
      - deg
      - at least 45
      - extraction
      - reset_loop
    * - Step at the major carry (31 to 32) against the LSB, 8 samples per corner
      - 0.020
-     -
-     - 0.309
+     - 
+     - 0.308
      - LSB
      - at most 0.5
      - extraction
@@ -548,9 +800,9 @@ depend on.
      - extraction
      - startup_slow
    * - Phase margin of the CTAT servo loop in the bias block
-     - 78.7
-     - 81.9
-     - 83.5
+     - 88.4
+     - 88.6
+     - 88.7
      - deg
      - at least 45
      - schematic
@@ -565,7 +817,7 @@ depend on.
      - handover
    * - The same, 8 samples at tt and at ss_cold
      - 0.0039
-     -
+     - 
      - 0.0195
      - LSB
      - at most 0.05
@@ -580,9 +832,9 @@ depend on.
      - model
      - model_residual
    * - Core gain-bandwidth product, core alone (``signoff/core.toml``)
-     - 77.8
-     - 81.1
-     - 86.1
+     - 55.7
+     - 60.7
+     - 65.9
      - MHz
      - at least 48
      - extraction
@@ -590,52 +842,130 @@ depend on.
 
 The handover figure of 0.0039 LSB is the resolution of the bench's bisection,
 not a measured error. A startup_slow of 0 means that the reference was
-already up when the 100 us ramp ended.
+already up when the 100 us ramp ended. The reset follower is judged with the
+gain-5 tap on, whose string loads OA the most.
 
-5.4 Crossed corners
--------------------
+The benches also print the figures below, which no row judges.
 
-The short benches were also run outside CI by ``make crossed``
-(``crossed/crossed.toml``) on commit 15aec7f, whose circuit is the one signed
-off here, with the extracted core. The six corners run at 3.0 V with DVDD at
-1.08 V: ss at -40 C with passives bcs, ff at 125 C with passives wcs, and sf
-and fs at -40 C and at 125 C. Every row held at every crossed corner. The
-thinnest margins were a bandwidth of 4.38 MHz and a trim range of 15.7 mV,
-both at ff_hot_wcs. The full table is in the README.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 10 10 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Bench
+   * - DAC reference within 20 uV of its final value, from the ramp's start
+     - 1.78
+     - 2.29
+     - 1.42
+     - us
+     - startup
+   * - PDAC from its final value at the end of a reset phase, worst decision
+     - 35
+     - 17
+     - 47
+     - uV
+     - calibrate
+   * - Noise of one decision, 1 us window, code 63 (estimate)
+     - 15.5
+     - 13.8
+     - 17.3
+     - uV rms
+     - noise
+   * - Input noise at 1 MHz, gain 10, code 0
+     - 12.04
+     - 10.89
+     - 13.48
+     - nV/rtHz
+     - noise
+   * - The same, code +63
+     - 12.69
+     - 11.65
+     - 14.00
+     - nV/rtHz
+     - noise
+   * - The same, code -63
+     - 12.68
+     - 11.64
+     - 13.98
+     - nV/rtHz
+     - noise
+   * - OUT less VCM in the idle run, code 0
+     - 0.15
+     -
+     -
+     - mV
+     - idle
+
+The DAC reference settles within 20 uV (0.012 LSB at full code) well before
+the search turns on its first units, about 4.2 us after the ramp starts. At
+the end of every reset phase PDAC lies within the distance above of its
+final value, which moves the 63 units of full code by at most 0.029 LSB.
+The steering lines carry a coupling estimate of 0.2 fF each to PDAC and 1 fF
+from BB5, the line beside it. The decision noise is the follower's output
+noise from 1 kHz to 100 MHz weighted by the 1 us integration window, at code
+63. It is 0.066 LSB at the worst corner, a small part of the half LSB that
+the rounding leaves.
 
 5.5 Curves
 ----------
 
-Figures 2 and 3 show the closed-loop response from the source EMF and the
-input-referred noise density at tt. Both come from ``make plots``, which reruns
-the ac and noise benches' own decks at tt with the extracted core. The noise
-is an estimate from .noise with the source resistor noiseless, because ngspice
-has no periodic noise analysis. The response is taken from the source EMF, so
-its low-frequency gain (19.15 dB) includes the 200 ohm source against Rin.
+Figures 2 and 3 show the closed-loop response from the IN pin at every gain
+setting and the input-referred noise density at gain 10, both at tt. Both
+come from ``make plots``, which reruns the ac and noise benches' own decks at
+tt with the extracted core.
 
 .. figure:: response.png
    :width: 90%
 
-   Figure 2. Closed-loop response at tt (extraction).
+   Figure 2. Closed-loop response from the IN pin at gains 5, 10, 20 and 40,
+   tt (extraction).
 
 .. figure:: noise.png
    :width: 90%
 
-   Figure 3. Input-referred noise density at tt, code 0 (extraction,
-   .noise).
+   Figure 3. Input-referred noise density at tt, gain 10, code 0
+   (extraction, .noise).
+
+5.6 Crossed corners
+-------------------
+
+The short benches were also run outside CI by ``make crossed``
+(``crossed/crossed.toml``, SIGNOFF PASS) on the tree of commit 9047342, whose
+circuit is the one signed off here, with the extracted core. The six corners
+run at 3.0 V with DVDD at 1.08 V: ss at -40 C with passives bcs, ff at 125 C
+with passives wcs, and sf and fs at -40 C and at 125 C. Every row held at
+every crossed corner, at gain 10. The thinnest margins were a bandwidth of
+4.51 MHz and a trim range of 15.7 mV, both at ff_hot_wcs. The full table is
+in the README.
+
+5.7 Common-mode range
+---------------------
+
+``make vcm`` (``crossed/vcm.toml``, SIGNOFF PASS) ran ac, noise and calibrate
+with VCM and the source EMF at IN moved together by 50 mV either side of
+vdd/2, at tt and at ss_cold, on the tree of commit dbe2560 with the extracted
+core. Every row held, and no figure moved by more than 1 % from its value at
+vdd/2 (offset after calibration 0.117 to 0.128 mV, bandwidth 5.10 to 5.96
+MHz, noise 11.63 to 12.70 nV/rtHz, final codes 32 and -32). The full table is
+in the README.
 
 6. Calibration sequence and timing
 ==================================
 
-``sar_cal`` resets to normal mode with code zero, so the amplifier works if
-calibration never runs. The bench releases rst_n at 2.5 us, after the supply
-ramp of 1 us and the reference's start-up. The logic then opens S_norm, waits
-one cycle, and makes eight decisions: the sign with magnitude zero, the six
-magnitude bits from the MSB, and one rounding decision with the half-unit cell
-added to the trial. If the residual keeps its sign in the rounding decision,
-the code k becomes k + 1, saturating at 63. The kept code is therefore the
-nearest code to the offset, not the truncated one. Every decision takes 16
-cycles, split into the phases below.
+``bertrim_ctrl`` resets to normal mode with code zero, so the amplifier works
+if calibration never runs. The bench releases rst_n at 2.5 us, after the
+supply ramp of 1 us, the reference's start-up and the DAC reference's
+settling (section 5.4). The logic then opens S_norm, waits one cycle, and
+makes eight decisions: the sign with magnitude zero, the six magnitude bits
+from the MSB, and one rounding decision with the half-unit cell added to the
+trial. If the residual keeps its sign in the rounding decision, the code k
+becomes k + 1, and saturated is asserted instead where k is already 63. The
+kept code is therefore the nearest code to the offset, not the truncated one.
+Every decision takes 16 cycles, split into the phases below.
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +978,7 @@ cycles, split into the phases below.
    * - reset
      - 3
      - S_rst
-     - OUT settles as a unity-gain follower at VCM plus the residual offset
+     - OA settles as a unity-gain follower at VCM plus the residual offset
    * - hand-over
      - 1
      - S_rst, S_short
@@ -657,22 +987,24 @@ cycles, split into the phases below.
    * - integrate
      - 10
      - S_short
-     - OUT ramps away from VCM at about 2 pi GBW times the residual
+     - OA ramps away from VCM at about 2 pi GBW times the residual
    * - strobe
      - 1
      - S_short
-     - The comparator fires on OUT against VCM
+     - The comparator fires on OA against VCM
    * - decide
      - 1
      - none
-     - S_short opens before anything else closes, because OUT may be at a
+     - S_short opens before anything else closes, because OA may be at a
        rail. The trial bit is kept or cleared and the next one is set
 
 After the last decision every switch stays open for one cycle, S_norm closes,
 and done is asserted. Calibration ends 132 cycles after the release (132.5
 cycles as measured from the rst_n edge, because the release is synchronised to
-the clock). Figure 1 shows one calibration at tt with 5 mV on INP, which the
-search trims to code 18.
+the clock). The tap that GAIN selects stays on throughout, so the string
+loads OA in every phase, and one calibration holds for every gain setting,
+because it nulls the op-amp's own offset with S_norm open. Figure 1 shows one
+calibration at tt with 5 mV on INP, which the search trims to code 18.
 
 .. figure:: calibration.png
    :width: 90%
@@ -687,8 +1019,10 @@ The trim DAC steers 63 unit currents (groups of 32, 16, 8, 4, 2 and 1) and a
 half-unit cell into one side of the first-stage load, the side chosen by the
 sign. A positive code pulls OUT down. The DAC reference is the sum of a PTAT
 and a CTAT share, so the input-referred LSB stays within 5 % from -40 to
-125 C. The LSB and range per corner are given below, from the trim bench
-(unity-gain follower, offset at codes 0, 31, 32 and 63 of each sign).
+125 C. Its diode is 64 units wide, so the units mirror it 63 to 64 and add
+little of its noise at full code. The LSB and range per corner are given
+below, from the trim bench (unity-gain follower, offset at codes 0, 31, 32
+and 63 of each sign).
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +1034,7 @@ and a CTAT share, so the input-referred LSB stays within 5 % from -40 to
      - Range, smaller sign (mV)
      - Source
    * - tt
-     - 0.2737
+     - 0.2738
      - 0.2699
      - 17.00
      - extraction
@@ -712,11 +1046,11 @@ and a CTAT share, so the input-referred LSB stays within 5 % from -40 to
    * - ff_hot
      - 0.2667
      - 0.2618
-     - 16.49
+     - 16.50
      - extraction
 
-The step at the major carry differs from one LSB by at most 0.309 LSB over 8
-mismatch samples at each corner (row trim_carry). Figure 4 shows the whole
+The step at the major carry differs from one LSB by at most 0.308 LSB over
+8 mismatch samples at each corner (row trim_carry). Figure 4 shows the whole
 transfer at tt, 127 operating points from ``make plots``.
 
 .. figure:: trim_transfer.png
@@ -725,31 +1059,14 @@ transfer at tt, 127 operating points from ``make plots``.
    Figure 4. Offset shift of the unity-gain follower against the signed trim
    code at tt (extraction).
 
-The final codes of the calibrate runs are given below. Every calibrate run
-first reads the amplifier's own offset and then moves INP so that the search
-must settle at 31.5 LSB of the corner, which puts every run on the major
-carry.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 12 40 34
-
-   * - Corner
-     - Nominal
-     - Samples 1 to 8
-     - Offset after calibration, samples (mV)
-   * - tt
-     - 32
-     - 32, 32, 33, 32, 32, 32, 32, 32
-     - 0.0002 to 0.156
-   * - ss_cold
-     - -32
-     - -32, -32, -32, -31, -32, -32, -31, -31
-     - 0.049 to 0.176
-   * - ff_hot
-     - 32
-     - 31, 32, 32, 31, 32, 32, 32, 32
-     - 0.005 to 0.124
+Every calibrate run first reads the amplifier's own offset and then moves INP
+so that the total offset lies near the major carry, where the DAC's matching
+matters most. The run's seed picks one of eight positions 1/8 LSB apart from
+31 to 31.875 LSB of the trim bench's LSB, and seed 1, which the nominal runs
+also use, sits on the 31.5 LSB rounding threshold. Some run therefore lands
+within 1/16 LSB of the threshold whatever the sample's own LSB, and the runs
+end on codes 31 and 32. The sign is negative at ss_cold. The README lists
+every run's test offset, final code and offset after calibration.
 
 8. Model
 ========
@@ -773,11 +1090,12 @@ crossing, timer and transition events.
 --------------
 
 The ``model`` bench (``benches/model.py``) fits the parameters at each corner
-from the transistors: the open-loop response of the extracted core for gm1,
-r1, c1, gm2, r2 and cout, the core's own cap_cmim and rppd for cc and rz, a
-follower transient of the core for the LSB and the group errors, and one run
-of the 63 schematic units with the kit's mismatch sections and seed 1 for the
-unit sigma. The fitted values are given below, from the same run.
+from the transistors: the open-loop response of the extracted core, taken at
+its output node OA, for gm1, r1, c1, gm2, r2 and cout, the core's own
+cap_cmim and rppd for cc and rz, a follower transient of the core for the LSB
+and the group errors, and one run of the 63 schematic units with the kit's
+mismatch sections and seed 1 for the unit sigma. The fitted values are given
+below, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -799,9 +1117,9 @@ unit sigma. The fitted values are given below, from the same run.
      - 191
      - kohm
    * - c1
-     - 0.594
-     - 0.589
-     - 0.596
+     - 0.560
+     - 0.563
+     - 0.559
      - pF
    * - cc
      - 1.639
@@ -814,44 +1132,49 @@ unit sigma. The fitted values are given below, from the same run.
      - 1.95
      - kohm
    * - gm2
-     - 1.687
-     - 1.571
-     - 1.762
+     - 1.693
+     - 1.575
+     - 1.768
      - mS
    * - r2
-     - 66.9
-     - 71.4
-     - 60.8
+     - 66.1
+     - 70.6
+     - 60.0
      - kohm
    * - Open-loop gain
-     - 72.7
+     - 72.8
      - 73.6
      - 70.6
      - dB
    * - First and second pole
-     - 13.1 kHz, 136 MHz
-     - 10.3 kHz, 126 MHz
-     - 19.6 kHz, 145 MHz
-     -
+     - 13.0 kHz, 138 MHz
+     - 10.3 kHz, 131 MHz
+     - 19.4 kHz, 148 MHz
+     - 
    * - gm1 / (2 pi cc)
-     - 74.7
-     - 71.1
-     - 80.0
+     - 60.0
+     - 52.4
+     - 70.9
+     - MHz
+   * - Unity-gain frequency of the transistors' open loop
+     - 57.1
+     - 52.3
+     - 62.2
      - MHz
    * - LSB, mean of both signs
      - 0.2718
-     - 0.2748
-     - 0.2642
+     - 0.2749
+     - 0.2643
      - mV
    * - iunit (LSB times gm1)
-     - 168.0
-     - 163.0
-     - 173.6
+     - 168.1
+     - 163.1
+     - 173.7
      - nA
    * - Mean unit current of the transistors
-     - 170.9
-     - 165.3
-     - 177.4
+     - 170.6
+     - 165.0
+     - 177.0
      - nA
    * - Unit sigma, 63 units of one seeded run
      - 1.71
@@ -859,16 +1182,27 @@ unit sigma. The fitted values are given below, from the same run.
      - 1.42
      - %
 
-The fitted cout is zero at every corner, because the 2 pF load and the Miller
+The fitted cout is zero at every corner, because the load and the Miller
 capacitor dominate the output node. The model uses one unit current for both
 signs, so its LSB is the mean of the two, which differ by about 1.5 %.
+
+Two inputs of the model are fixed rather than fitted at each corner. The
+comparator's offset has a sigma of 0.9 mV, from 60 seeded transistor runs of
+the comparator at tt, and the unit sigma comes from the one run with seed 1
+at each corner. Both are constants of ``benches/model.py``.
 
 8.3 Bandwidth against the transistors
 -------------------------------------
 
-The model's closed-loop response in the same fixture as the transistors (200
-ohm source, Rin 2 kohm, Rf 20 kohm, 2 pF load) agrees within 1.7 %, against a
-limit of 10 %.
+The model's closed-loop response in the fixture of the transistors at gain 10
+(200 ohm source, Rin 2 kohm, Rf 20 kohm, the tap's force and sense gates as
+136 and 270 ohm, 2 pF load) agrees within 5.2 %, against a limit
+of 10 %. Before the string was tapped the error was 0.99 to 1.64 %, and the
+transistors' bandwidth at tt has since risen from 5.765 to 5.958 MHz. Adding
+the tap gates to the model's fixture moved the error at tt only from 4.59 to
+4.52 % (model bench at tt, before and after), so the rest of the growth lies
+in the fit of the op-amp to a load that now sits behind the gates. It is not
+resolved here.
 
 .. list-table::
    :header-rows: 1
@@ -879,28 +1213,28 @@ limit of 10 %.
      - Model (MHz)
      - Error (%)
    * - tt
-     - 5.765
-     - 5.690
-     - 1.30
+     - 5.958
+     - 5.689
+     - 4.52
    * - ss_cold
-     - 4.947
-     - 4.898
-     - 0.99
+     - 5.104
+     - 4.897
+     - 4.06
    * - ff_hot
-     - 6.945
+     - 7.206
      - 6.831
-     - 1.64
+     - 5.20
 
 8.4 Residual offset distribution
 --------------------------------
 
 The bench runs the calibration loop around the model with the same
-``sar_cal.sv`` through d_cosim, 300 times at each corner. Every draw takes
-each of the 63 units and the half cell from the measured unit sigma, an own
-offset spread evenly over the whole trim range of both signs, and a comparator
-offset of 0.9 mV sigma. The seeds are fixed per corner. The residual is the
-closed-loop output offset after calibration over the closed-loop gain, as in
-the calibrate bench. The results are given below.
+``sar_cal.sv`` through d_cosim, GAIN at 01, 300 times at each corner. Every
+draw takes each of the 63 units and the half cell from the measured unit
+sigma, an own offset spread evenly over the whole trim range of both signs,
+and a comparator offset from the fixed sigma. The seeds are fixed per corner.
+The residual is the closed-loop output offset after calibration over the
+closed-loop gain, as in the calibrate bench. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -915,24 +1249,23 @@ the calibrate bench. The results are given below.
      - 0.149
      - 0.077
      - 14
-     - 153
+     - 124
    * - ss_cold
      - 0.144
      - 0.083
      - 13
-     - 149
+     - 121
    * - ff_hot
      - 0.145
      - 0.077
      - 11
-     - 152
+     - 123
 
 The worst residual stays near half an LSB (0.136 mV at tt), so the rounding
 decision and the DAC's matching leave the limit of 0.4 mV with more than a
 factor of 2 to spare. The run times were taken in that run, with other
-benches sharing the machine, each model run on one thread. Run alone at tt,
-the bench took 128 s and printed the same figures. Figure 5
-shows the distribution at the three corners, from ``make plots``.
+benches sharing the machine, each model run on one thread. Figure 5 shows the
+distribution at the three corners, from ``make plots``.
 
 .. figure:: model_residual.png
    :width: 90%
@@ -946,13 +1279,16 @@ shows the distribution at the three corners, from ``make plots``.
 9.1 Bench around the model
 --------------------------
 
-``benches/logic.py`` runs ``sar_cal`` through d_cosim around the model with
-its tt parameters, the switches, Rin, Rf and the 2 pF load, from a 10 MHz
+``benches/logic.py`` runs ``bertrim_ctrl`` through d_cosim around the model
+with its tt parameters, the switches, Rin, Rf and the 2 pF load, from a 10 MHz
 clock with 1 ns edges. Each case sets the model's own offset in LSB of the
 model's DAC and must end on the nearest code, or saturate at 63 with the sign
-that opposes the offset, with done asserted within 200 cycles of the release
-and the code held after it. The cases are given below. All 20 ended as
-expected (logic.failures = 0).
+that opposes the offset, with done asserted 132.5 cycles after the release and
+the code held after it. saturated must be low in reset and before done, and
+rise with done only where the rounding trial is kept at 63. The taps must be
+one-hot with their complements from 10 ns after time zero and after every
+GAIN change. The cases are given below. All 21 ended as expected
+(logic.failures = 0).
 
 .. list-table::
    :header-rows: 1
@@ -962,42 +1298,52 @@ expected (logic.failures = 0).
      - Expected end
    * - 0.45, 0.55 and 0.95 LSB of both signs
      - codes 0, 1 and 1 with the sign opposing the offset
-   * - 21.45, -21.55, 42.55, -42.45, 31.95 and -14.95 LSB
+   * - 21.45 (GAIN 00), -42.45 (GAIN 10), 42.55 and -21.55 LSB
      - the nearest code
+   * - 31.95 LSB with GAIN 00, then 11 in the middle of the search, then 01
+       after done, and -14.95 LSB with GAIN 10, 01, 00
+     - the nearest code, taps following every change at once
    * - zero
      - code 0
    * - 62.6 LSB of both signs
-     - 63
-   * - 70 LSB of both signs
+     - 63, not saturated
+   * - 70 LSB of both signs (the negative one with GAIN 11)
      - 63, saturated
    * - comparator held low, held high
-     - -63 and +63, because every trial agrees with the first sign decision
+     - -63 and +63, saturated, because every trial agrees with the first sign
+       decision
    * - reset in the middle of a search (-37.55 LSB, rst_n low for 5 cycles)
      - -38 within 200 cycles of the second release
+   * - reset after a saturated search (70 LSB)
+     - saturated cleared by the reset, and set again by the second search
 
-Done came 132.5 cycles after the release in every case, and 132.0 cycles after the second release in the reset case. The model's first
-stage limits at the tail current, so the offset that n units null grows
-slightly faster than n LSB near full scale. The bench sets each offset through
-the same relation, so every case keeps its fraction of an LSB.
+Done came 132.5 cycles after the release in every case, and 132.0 cycles after
+the second release in the reset case. The model's first stage limits at the
+tail current, so the offset that n units null grows slightly faster than n LSB
+near full scale. The bench sets each offset through the same relation, so
+every case keeps its fraction of an LSB.
 
 9.2 Reset test
 --------------
 
-``benches/sar_cal_reset_tb.sv`` runs in Icarus Verilog (``iverilog -g2012``).
-It holds rst_n low for 4 cycles with the clock running, drives cmp from a
-fixed pseudo-random pattern, and checks all 13 output bits for X or Z at every
-cycle until done and for 8 cycles after. A run that does not compile or does
-not reach done within 400 cycles fails. It reached done after 134 cycles with
-no unknown output (logic.unknown_outputs = 0).
+``benches/bertrim_ctrl_reset_tb.sv`` runs ``bertrim_ctrl`` in Icarus Verilog
+(``iverilog -g2012``). It holds rst_n low for 4 cycles with the clock running
+and GAIN at 01, drives cmp from a fixed pseudo-random pattern, changes GAIN to
+10 at cycle 60, and checks all 18 output bits for X or Z at every cycle until
+done and for 8 cycles after. A run that does not compile or does not reach
+done within 400 cycles fails. It reached done after 134 cycles with no
+unknown output (logic.unknown_outputs = 0).
 
 9.3 Synthesis, placement and routing
 ------------------------------------
 
-``flow/`` holds the settings of the stock OpenROAD flow for ``sar_cal`` on
-ihp-sg13g2, run by ``benches/flow.py``. The flow times its slow (1.08 V,
+``flow/`` holds the settings of the stock OpenROAD flow for ``bertrim_ctrl``
+on ihp-sg13g2, run by ``benches/flow.py``. The flow times its slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) corners in one session, with a 5 % derate and
-the 10 MHz clock, and routes to the end of detailed routing. The results are
-given below.
+the 10 MHz clock, and routes to the end of detailed routing. The GAIN pins
+have the port budgets of cmp, so the combinational path from gain to the taps
+is timed by its input and output delays and sets the worst setup slack. The
+results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1006,19 +1352,19 @@ given below.
    * - Figure
      - Value
    * - Worst setup slack, slow corner
-     - 67.96 ns
+     - 39.26 ns
    * - Worst hold slack, fast corner
-     - 0.099 ns
+     - 0.115 ns
    * - Router violations
      - 0
-   * - Cells, fill excluded (25 flip-flops)
-     - 173
+   * - Cells, fill excluded (27 flip-flops)
+     - 186
    * - Cell area, fill excluded
-     - 2591 um2
+     - 2807 um2
    * - Die and core
      - 140 by 140 um, 100 by 100 um core
    * - Run time, two threads
-     - 130 s
+     - 87 s
 
 10. Layout of the core
 ======================
@@ -1028,9 +1374,11 @@ kit's PCells one at a time and joins them with straight wires. It measures
 95.4 by 111.1 um (10599 um2), is free of DRC errors in the kit's KLayout deck,
 and matches its schematic in LVS (``signoff/core.toml``, SIGNOFF PASS in the
 same run). The input pair is two rows of four 50/1 devices in a common-centroid
-pattern with dummies (dABBAd over dBAABd), the mirror is dABBAd, and the 63
-units and the half cell fill an 8 by 8 common-centroid array inside a ring of
-dummies. ``doc/notes/core-layout.md`` gives the floorplan and the array table.
+pattern with dummies, dBAABd over dABBAd (dABBAd is the lower row), the mirror
+is dABBAd, and the 63 units and the half cell fill an 8 by 8 common-centroid
+array inside a ring of dummies. ``doc/notes/core-layout.md`` gives the
+floorplan and the array table. The comparator, switches and gain string,
+level shifters and bias block are not drawn yet.
 
 .. figure:: core_layout.png
    :width: 70%
@@ -1042,7 +1390,7 @@ dummies. ``doc/notes/core-layout.md`` gives the floorplan and the array table.
 
 Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of
 the project, and whose first lines say that it is a deliberate test bug. The
-results of the run of 6aca8ed are given below.
+results of the same CI run are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1053,13 +1401,17 @@ results of the run of 6aca8ed are given below.
      - Expected to fail
      - Result
    * - comparator_inputs_swapped
-     - Comparator inputs swapped in the top cell
+     - Comparator inputs swapped in the amplifier level
      - function_tt
      - caught, 25.9 mV
    * - switch_gates_swapped
      - Gates of the two largest steering pairs swapped in the layout script
-     - trim_carry
-     - caught, 29.8 to 30.1 LSB in the CI run of 6e522f6
+     - function_tt
+     - caught, 4.55 mV
+   * - gain10_tap_after_9_units
+     - Kelvin pair of the gain-10 tap joined after nine units of the string
+     - gain_x10
+     - caught, 19.055 to 19.064 dB
    * - array_unit_group3_as_group4
      - One unit of group 8 typed into group 16 in the layout's array table
      - model_residual
@@ -1077,7 +1429,7 @@ results of the run of 6aca8ed are given below.
      - lvs
      - caught
    * - trim_groups_swapped
-     - The same schematic patch, whole circuit
+     - Steering controls of groups 16 and 32 swapped in the trim DAC schematic, whole circuit
      - function_tt
      - missed, listed
    * - trim_groups_swapped_carry
@@ -1085,26 +1437,22 @@ results of the run of 6aca8ed are given below.
      - trim_carry
      - missed, listed
 
-In the run of 6aca8ed the layout build of switch_gates_swapped failed, because
-two planted layout faults built side by side and the kit's PCell library wrote
-the same temporary file (``doc/notes/layout-pcell-temp-race.md``). The layout
-build now has its own temporary folder. In the CI run of commit 6e522f6
-(``.ci/run`` on a clean clone), which gave the same figure for every row as the
-run of 6aca8ed, the fault was caught at every corner and sample, with steps of
-29.8 to 30.1 LSB at the major carry against the row's 0.5 LSB. The other
-results of that CI run equal those in the table.
-
 The two misses patch ``cells/trimdac.spice``, which the whole-circuit runs do
 not simulate, because they take the core from its extracted layout. The same
 slip is caught by LVS in ``signoff/core.toml``, and the same slip drawn in the
-layout is caught by trim_carry.
+layout is caught by function_tt. switch_gates_swapped failed trim_carry in
+earlier revisions. It is aimed at function_tt now, which one run at tt settles,
+where trim_carry took 24 runs.
 
 12. Open items
 ==============
 
 ``signoff/pending`` lists what is still open, and CI prints it. At this
-revision it holds only the two planted-fault misses of section 11. Every row
-of the specification is built and met. The whole-circuit figures come from the
-extracted core with the other blocks as schematics, because only the core is
-drawn. The comparator, switches, level shifters and bias block have no layout
-yet.
+revision it holds the two planted-fault misses of section 11, and the parts
+of the plan that are not built yet under keys of their own: the high-pass
+corner selection by a DC servo with its logic, rows, model, radar record and
+fault, and the drawing of the comparator, the switches and gain string, the
+servo, the bias block, the level shifters and the top level. Every row of the
+specification and every gain row is built and met. The whole-circuit figures
+come from the extracted core with the other blocks as schematics, because only
+the core is drawn.

@@ -197,3 +197,169 @@ at 125 C with passives wcs, and sf and fs at -40 C and at 125 C, every one at
 3.0 V and a logic supply of 1.08 V. With the first cut's PTAT reference the
 trim LSB rows failed at all six (0.307 to 0.486 mV). After R3.1 every row
 held at every crossed corner, and the README gives the table.
+
+4. Review of the built specification
+====================================
+
+The built design was reviewed from its netlists, benches and the CI run of
+1d56d37, with some short runs at ss_cold. The failing cases below were read
+from that review, and each was fixed at its cause. The figures in the last
+column come from the runs named there or in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The calibrate bench's LSB constants were stale (0.2759, 0.2756 and
+       0.2685 mV against the trim bench's 0.2737, 0.2731 and 0.2667 mV), so
+       every nominal run landed near 31.75 LSB and ended 0.14 to 0.27 LSB
+       from the code it rounded to. The sampled runs reached the rounding
+       threshold only by chance, and a run whose done came late would have
+       been read in the middle of its search.
+     - serious
+     - The constants follow the trim bench. Each run's seed picks one of
+       eight test offsets 1/8 LSB apart from 31 to 31.875 LSB, and seed 1,
+       which the nominal runs also use, sits on the 31.5 LSB threshold. The
+       run fails if done has not risen when the offset window opens.
+     - Rows function_tt, offset_cal and offset_cal_mismatch. The README lists
+       each of the 27 runs' test offset, final code and offset: they end on
+       codes 31 and 32, and the nominal runs at 31.5 LSB leave 0.118 to
+       0.129 mV, half an LSB as intended.
+   * - R4.2
+     - A search that ran out of range still asserted done, and nothing told
+       the user that the offset was beyond the trim range.
+     - serious
+     - ``sar_cal`` asserts saturated with done when the rounding trial is
+       kept at full scale.
+     - Row logic_bench (cases at plus and minus 70 LSB flag, at plus and
+       minus 62.6 LSB do not, a reset clears the flag) and row logic_reset
+       (saturated among the 18 output bits checked for X or Z).
+   * - R4.3
+     - INP was a bare op-amp gate on the product's top cell. Tied to another
+       common-mode point it spends trim range, and left open it leaves OUT
+       undefined.
+     - minor
+     - The top cell ``bertrim`` ties INP to VCM inside it. The benches that
+       move INP instantiate the level below, ``amplifier``.
+     - Every whole-circuit bench that needs no test offset runs on
+       ``bertrim`` itself (ac, loop, noise, idle, trim, startup, drift, thd).
+   * - R4.4
+     - VCM had no stated noise or tolerance, though both set locked rows. The
+       bench's 500 ohm source adds about 3 nV/rtHz at the IN pin, and the tail
+       has about 0.1 V of headroom above vdd/2 at ss_cold.
+     - minor
+     - The datasheet states the VCM source, its noise and its DC range
+       (section 4). ``make vcm`` runs ac, noise and calibrate with VCM 50 mV
+       either side of vdd/2 at tt and ss_cold.
+     - ``make vcm`` (``crossed/vcm.toml``), results in the README. The
+       datasheet's section 4 gives the VCM source, its noise share and its
+       range.
+   * - R4.5
+     - At ss_cold the noise at full trim code was 12.66 nV/rtHz against
+       10.99 at code 0, mostly PDAC's own noise multiplied by the 63/8 mirror
+       ratio into the units.
+     - minor
+     - The DAC reference branch is eight times larger (diode m=64, PTAT and
+       CTAT shares m=8, XRT 75 kohm), so the mirror ratio is 63/64. An RC
+       filter that helped as much did not settle before the first trial
+       (``doc/notes/dac-reference-noise.md``).
+     - Row noise at every corner. The noise bench prints codes 0, +63 and
+       -63. At ss_cold they read 10.99, 12.66 and 12.64 nV/rtHz before,
+       10.99, 11.74 and 11.74 with the scaled reference, and 10.89, 11.65
+       and 11.64 once the bench also kept the source noiseless
+       (``doc/notes/noise-source-after-reset.md``). The README gives all
+       three corners.
+   * - R4.6
+     - The schematic blocks had no wire loads on PDAC or on the 16 steering
+       and sign lines, and no coupling from a shifter edge to PDAC.
+     - minor
+     - The amplifier level carries 20 fF on each steering line, 30 fF on
+       PDAC, and 0.2 fF from each line to PDAC, with 1 fF from BB5, the line
+       beside it. The calibrate bench prints PDAC's distance from its final
+       value at the end of every reset phase.
+     - The calibrate bench's pdac_error_uv, at most 48 uV at any corner or
+       sample (0.03 LSB at full code), and the startup bench's
+       pdac_settle_us, at most 2.29 us (datasheet section 5.4).
+   * - R4.7
+     - The datasheet claimed that every run sat on the major carry, did not
+       say that the noise is referred to the IN pin with the source
+       noiseless, gave no estimate of the decisions' noise, no power-on state
+       or supply order, not the model's fixed inputs, and a gm1/(2 pi cc) row
+       that did not follow from its own rows. trimdac.spice gave 16 uA full
+       scale for the sign switch, and the core's pair pattern was given
+       upside down. The idle bench passed a dead amplifier.
+     - minor
+     - Each is corrected in the datasheet and the cell. The idle bench fails
+       when OUT is more than 10 mV from VCM.
+     - The datasheet's sections 3, 4, 5.1, 5.4, 7, 8.2 and 10. The idle
+       bench at tt (0.15 mV from VCM). The noise bench's decision_noise_uv,
+       the estimate from .noise over the integration window.
+   * - R4.8
+     - CI took 2974 s on 8 cores, and the 27 calibrate runs took 9765 s of
+       14725 s of deck time. On 2 cores the same run would pass CI's
+       120-minute limit.
+     - serious
+     - A calibrate run spends about 80 % of its time evaluating the devices.
+       It keeps the default truncation control that XSPICE's presence had cut
+       by 7, and factors with KLU (``doc/notes/calibrate-run-time.md``). The
+       gain rows ride on existing runs, and faults aim at rows with few runs.
+     - The CI run's wall time, stage times, CPU time and sum of run times,
+       and one calibrate run at ss_cold alone, recorded in the README.
+
+5. Review of the modes plan
+===========================
+
+Sections 10 and 11 of the plan (programmable gain, high-pass corner
+selection, and the drawing of the remaining blocks) were reviewed before
+design work by a reader who had no part in them. Programmable gain is built.
+The high-pass servo and the drawing of the remaining blocks are not built
+yet, so their findings are covered only by the fixes in the plan, and the
+rows that will cover them stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - An inverting integrator feeding the summing node makes the servo's DC
+       loop positive, because the amplifier inverts once more. OUT and the
+       servo end at opposite rails within about 3 us.
+     - fatal
+     - The servo is a non-inverting integrator from the op-amp's output node
+       to Rs, and no form of it sends signal current into the VCM pin.
+     - Not built. Pending rows hpf_servo_range and hpf_settling, and the
+       pending servo fault.
+   * - DR10
+     - A 400 kHz corner meets the closed-loop pole at gain 40 (about
+       1.45 MHz with Rs connected) and peaks 1.1 to 1.45 dB, and its lower
+       -3 dB point is 29 % low at ss_cold.
+     - serious
+     - Corners of 25, 50 and 100 kHz only, the 400 kHz step used only while
+       settling, ladder and connect switches under 1 % of their resistors.
+     - Not built. Pending rows hpf_corner and hpf_peaking.
+   * - DR11
+     - A servo input on the OUT pin loads the sense switch with the
+       integrator's current, which costs 1.8 % of gain at gain 5.
+     - minor
+     - The servo senses the op-amp's output node. That node (OA) is a net of
+       its own in the amplifier level, beside the force switches, S_rst and
+       the comparator, and the sense switches carry only the load current.
+     - Not built. Pending row hpf_gain_x5.
+   * - DR12
+     - The areas planned for the gain string (53 rppd units and 12 gates) and
+       the servo were low.
+     - minor
+     - The plan states 2500 um2 for the switches and string, 12000 um2 for
+       the servo and about 36000 um2 for the top level.
+     - Not drawn. Pending items layout_switches, layout_servo and layout_top.
