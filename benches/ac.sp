@@ -4,6 +4,7 @@ bertrim ac -- closed-loop gain and bandwidth at every gain setting
 * ============================================================================
 .include fixture.spice
 .include controls.spice
+.include taps.spice
 
 Vin     in_src  0  dc {vdd/2+vcm_shift} ac 1
 

@@ -2,7 +2,7 @@
 * controls.spice -- static logic levels for benches without the logic
 * ============================================================================
 * code is the signed trim code, -63 to 63; mode is 0 normal, 1 reset, 2 integrate
-.param code=0 mode=0 half=0 clock=0 gain=10
+.param code=0 mode=0 half=0 clock=0
 .param magnitude={abs(code)}
 
 * trim code
@@ -37,12 +37,3 @@ Vrstb   rstb    0  {dvdd*(mode!=1)}
 Vclk    cmpclk  0  {dvdd*clock}
 Vclkb   cmpclkb 0  {dvdd*(1-clock)}
 
-* gain taps, one-hot
-Vtap5   tap5    0  {dvdd*(gain==5)}
-Vtap10  tap10   0  {dvdd*(gain==10)}
-Vtap20  tap20   0  {dvdd*(gain==20)}
-Vtap40  tap40   0  {dvdd*(gain==40)}
-Vtapb5  tapb5   0  {dvdd*(gain!=5)}
-Vtapb10 tapb10  0  {dvdd*(gain!=10)}
-Vtapb20 tapb20  0  {dvdd*(gain!=20)}
-Vtapb40 tapb40  0  {dvdd*(gain!=40)}

@@ -4,6 +4,7 @@ bertrim drift -- trimmed offset drift after a 27 C code search
 * ============================================================================
 .include fixture.spice
 .include controls.spice
+.include taps.spice
 
 * Direct Newton fails on the comparator's latches in some mismatch samples,
 * and once it has failed gmin and source stepping failed too (tt sample 2), so

@@ -7,31 +7,8 @@ bertrim gainstep -- settling of OUT after GAIN changes
 * source EMF 10 mV above VCM, so OUT sits 50 to 400 mV below it
 Vin     in_src  0       dc {vdd/2+vcm_shift+10m}
 
-* code zero in normal mode
-Vtrim5  trim5   0       0
-Vtrim4  trim4   0       0
-Vtrim3  trim3   0       0
-Vtrim2  trim2   0       0
-Vtrim1  trim1   0       0
-Vtrim0  trim0   0       0
-Vtrimb5 trimb5  0       {dvdd}
-Vtrimb4 trimb4  0       {dvdd}
-Vtrimb3 trimb3  0       {dvdd}
-Vtrimb2 trimb2  0       {dvdd}
-Vtrimb1 trimb1  0       {dvdd}
-Vtrimb0 trimb0  0       {dvdd}
-Vsign   sign    0       0
-Vsignb  signb   0       {dvdd}
-Vhalf   half    0       0
-Vhalfb  halfb   0       {dvdd}
-Vnorm   norm    0       {dvdd}
-Vnormb  normb   0       0
-Vshort  short   0       0
-Vshortb shortb  0       {dvdd}
-Vrst    rst     0       0
-Vrstb   rstb    0       {dvdd}
-Vclk    cmpclk  0       0
-Vclkb   cmpclkb 0       {dvdd}
+* code zero in normal mode, the taps below
+.include controls.spice
 
 * taps, 1 ns edges through 100 ohm: gain 10, then 40 at t40, then 5 at t5
 .param t40=0.5u t5=3.5u tstop=6.5u

@@ -4,6 +4,7 @@ bertrim idle -- supply current in normal mode
 * ============================================================================
 .include fixture.spice
 .include controls.spice
+.include taps.spice
 
 Vin     in_src   0  dc {vdd/2+vcm_shift}
 

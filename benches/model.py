@@ -25,6 +25,7 @@ COSIM         = os.path.join(ROOT, "build", "cosim", "bertrim_ctrl_cosim.so")
 TOP           = os.path.join(ROOT, "cells", "amplifier.spice")
 FIXTURE       = os.path.join(HERE, "fixture_inp.spice")
 CONTROLS      = os.path.join(HERE, "controls.spice")
+TAPS          = os.path.join(HERE, "taps.spice")
 TRIMDAC       = os.path.join(ROOT, "cells", "trimdac.spice")
 MODEL_FIXTURE = os.path.join(HERE, "model_fixture.spice")
 
@@ -219,7 +220,8 @@ def note(step, start):
 def amplifier(paths, folder):
     """Closed-loop bandwidth, and the op-amp fitted to its open-loop response."""
     common = {"HEADER": paths["header"], "NETLIST": paths["netlist"],
-              "TOP": paths["top"], "FIXTURE": paths["fixture"], "CONTROLS": CONTROLS}
+              "TOP": paths["top"], "FIXTURE": paths["fixture"], "CONTROLS": CONTROLS,
+              "TAPS": TAPS}
 
     closed = dict(common, START="10k", SAVE="out", VECTORS="v(out)", DATA="closed.dat",
                   LOOP="Vloop   inn     innc    dc 0\nVin     in_src  0       dc {vdd/2} ac 1")

@@ -7,6 +7,7 @@ bertrim model amp -- gain-10 and open-loop response of the transistors
 .include @TOP@
 .include @FIXTURE@
 .include @CONTROLS@
+.include @TAPS@
 
 * Direct Newton fails on the extracted core, so the operating point starts
 * with gmin stepping.

@@ -4,6 +4,7 @@ bertrim noise -- input-referred noise at 1 MHz
 * ============================================================================
 .include fixture.spice
 .include controls.spice
+.include taps.spice
 
 Vin     in_src   0  dc {vdd/2+vcm_shift} ac 1
 

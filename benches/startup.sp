@@ -4,6 +4,7 @@ bertrim startup -- reference start-up from a fast and a slow supply ramp
 * ============================================================================
 .include fixture.spice
 .include controls.spice
+.include taps.spice
 
 Vin     in_src   0  dc {vdd/2+vcm_shift}
 

@@ -4,6 +4,7 @@ bertrim thd -- distortion at 1 MHz and 1 Vpp output
 * ============================================================================
 .include fixture.spice
 .include controls.spice
+.include taps.spice
 
 .param amplitude=55m
 Vin     in_src   0  dc {vdd/2+vcm_shift} ac 1 sin({vdd/2+vcm_shift} {amplitude} 1Meg)
