@@ -256,6 +256,7 @@ time.
 | its `signoff/bertrim.toml`, faults | 811 s |
 | its CPU time, user and system | 9940 s and 146 s |
 | Sum of the run times of that CI run | 12924 s in 148 runs (calibrate 3501 s, the fault trim_groups_swapped_carry 2380 s, handover 1973 s, the fault array_unit_group3_as_group4 944 s, trim 939 s) |
+| `.ci/run` on a clean clone of commit 463151e, empty HOME, whole | 1653 s (exit 0), spec 1014 s, faults 612 s, CPU 9217 s user and 137 s system, sum of run times 11656 s in 148 runs |
 | `make signoff` on commit c31bb43, whole (both configurations) | 2015 s, CPU 10980 s user |
 | One calibrate run at ss_cold, alone (`signoff sim signoff/bertrim.toml calibrate --corner ss_cold --samples 0`, tree of commit 96feab8) | 120 s |
 
@@ -266,6 +267,7 @@ the default truncation control and KLU (`doc/notes/calibrate-run-time.md`),
 the loop bench no longer carries a second copy of the circuit, the hand-over
 decisions run in one transient, the GAIN change has its own short bench, and
 the fault switch_gates_swapped settles in one calibrate run instead of 24
-trim runs. The run still misses the aim of 30 minutes on 8 cores by two
-minutes. The fault trim_groups_swapped_carry, a listed miss, takes 24 trim
+trim runs. The CI run of 463151e, whose benches give the same values.csv
+as that of 96feab8 row by row, took 27.6 minutes on 8 cores, within the aim
+of 30, and the run of 96feab8 took 32. The fault trim_groups_swapped_carry, a listed miss, takes 24 trim
 runs of CPU, because a miss stays in.
