@@ -33,9 +33,11 @@ module bertrim_ctrl (
     .saturated (saturated)
   );
 
+  // taps open with S_norm through the search
   mode_ctrl modes (
-    .gain (gain),
-    .tap  (tap)
+    .gain   (gain),
+    .normal (s_norm),
+    .tap    (tap)
   );
 
 endmodule
