@@ -9,7 +9,6 @@ module bertrim_ctrl_reset_tb;
   localparam int RESET_CYCLES = 4;
   localparam int LIMIT_CYCLES = 400;
   localparam int AFTER_DONE   = 8;
-  localparam int GAIN_CYCLE   = 60;
   localparam int OUTPUTS      = 18;
 
   logic        clk = 1'b0;
@@ -21,6 +20,7 @@ module bertrim_ctrl_reset_tb;
   logic        sign, half, s_norm, s_short, s_rst, cmpclk, done, saturated;
   logic [15:0] pattern;
   int          unknown;
+  int          checked;
   int          cycles;
   bit          finished;
 
@@ -53,23 +53,39 @@ module bertrim_ctrl_reset_tb;
   task automatic check(input string when);
     logic [OUTPUTS-1:0] outputs;
     outputs = {tap, saturated, trim, sign, half, s_norm, s_short, s_rst, cmpclk, done};
-    for (int i = 0; i < OUTPUTS; i++)
+    for (int i = 0; i < OUTPUTS; i++) begin
+      checked++;
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;
         $display("unknown output bit %0d (%b) %s", i, outputs, when);
       end
+    end
   endtask
+
+  // GAIN during the search, by cycle after the release
+  function automatic logic [1:0] search_gain(input int cycle, input logic [1:0] now);
+    case (cycle)
+      30:      return 2'b00;
+      60:      return 2'b10;
+      90:      return 2'b11;
+      131:     return 2'b00;
+      default: return now;
+    endcase
+  endfunction
 
   initial begin
     pattern  = 16'hace1;
     unknown  = 0;
+    checked  = 0;
     cycles   = 0;
     finished = 1'b0;
 
-    // reset held with the clock running
+    // reset held with the clock running, GAIN changed once
     rst_n = 1'b0;
-    repeat (RESET_CYCLES) begin
+    for (int i = 0; i < RESET_CYCLES; i++) begin
       @(negedge clk);
+      if (i == RESET_CYCLES / 2)
+        gain = 2'b11;
       check("in reset");
     end
 
@@ -77,25 +93,31 @@ module bertrim_ctrl_reset_tb;
     @(posedge clk);
     #(PERIOD_NS / 4) rst_n = 1'b1;
 
-    // GAIN changes once, in the middle of the search
+    // GAIN changed four times during the search
     while (!finished && cycles < LIMIT_CYCLES) begin
       @(negedge clk);
       cycles++;
-      if (cycles == GAIN_CYCLE)
-        gain = 2'b10;
+      gain = search_gain(cycles, gain);
       check($sformatf("at cycle %0d", cycles));
       finished = (done === 1'b1);
     end
     if (!finished)
       $fatal(1, "done not asserted within %0d cycles of the release", LIMIT_CYCLES);
 
-    repeat (AFTER_DONE) begin
+    // After done the taps follow GAIN without a clock, so each change is
+    // checked before the next rising edge as well.
+    for (int i = 0; i < AFTER_DONE; i++) begin
       @(negedge clk);
       check("after done");
+      if (i % 2 == 0) begin
+        #(PERIOD_NS / 4) gain = gain + 2'b01;
+        #(PERIOD_NS / 8) check("after done, between clock edges");
+      end
     end
 
     $display("done_cycles = %0d", cycles);
     $display("unknown_outputs = %0d", unknown);
+    $display("checked_bits = %0d", checked);
     $finish;
   end
 

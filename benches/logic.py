@@ -59,7 +59,9 @@ class Case:
 
 # Offsets are in LSB of the model's DAC. GAIN changes are given as (cycles
 # after the first release, setting), a tenth of a cycle after a rising clock
-# edge, so that taps waiting for a clock would lag by most of a cycle.
+# edge, so that taps waiting for a clock would lag by most of a cycle. A
+# change during a search must leave every tap off, and done must bring up the
+# tap of the last setting.
 CASES = (
     Case("plus_0p45",      0.45),
     Case("minus_0p45",    -0.45),
@@ -82,6 +84,12 @@ CASES = (
     Case("comparator_high", -20.3, comparator="high"),
     Case("reset_mid_search", -37.55, reset_cycle=60.5),
     Case("reset_after_saturation", 70.0, reset_cycle=150.6),
+    Case("taps_in_reset",    12.45, gain=0b11,
+         gain_changes=((-4.4, 0b00), (-2.4, 0b10), (1.6, 0b01), (160.6, 0b11))),
+    Case("gain_in_search",  -27.55,
+         gain_changes=((10.6, 0b11), (45.6, 0b00), (90.6, 0b10), (131.6, 0b00))),
+    Case("gain_in_reset_pulse", 25.55, reset_cycle=60.5,
+         gain_changes=((30.6, 0b10), (62.6, 0b00), (100.6, 0b11))),
 )
 
 
@@ -361,35 +369,93 @@ def judge_search(case, waves, threshold, release, end, planned_cycles=None):
     return Verdict(code, cycles, saturated, misses)
 
 
-def tap_misses(case, waves, threshold):
-    """Taps against the planned GAIN, from FOLLOW after time zero and after every change."""
+def falling_edges(time, values, threshold):
+    return rising_edges(time, [-value for value in values], -threshold)
+
+
+def setting_at(plan, moment):
+    return [setting for start, setting in plan if start <= moment][-1]
+
+
+def check_gain_pins(case, waves, threshold):
+    """GAIN pins against the plan, from FOLLOW after time zero and after every change."""
     time = waves["time"]
     plan = gain_plan(case)
-    misses = []
     for number, (start, setting) in enumerate(plan):
         begin = start + FOLLOW
         end = plan[number + 1][0] if number + 1 < len(plan) else math.inf
-        points = [index for index, moment in enumerate(time) if begin <= moment < end]
-        if not points:
-            raise BenchError(f"no point between {begin:.4g} and {end:.4g} s")
-
         pins = {2 * (waves["gain1"][index] > threshold) + (waves["gain0"][index] > threshold)
-                for index in points}
+                for index, moment in enumerate(time) if begin <= moment < end}
+        if not pins:
+            raise BenchError(f"no point between {begin:.4g} and {end:.4g} s")
         if pins != {setting}:
             raise BenchError(f"GAIN pins read {' '.join(f'{pin:02b}' for pin in sorted(pins))} "
                              f"from {begin:.4g} s, not {setting:02b} as planned")
 
+
+def search_spans(waves, threshold):
+    """(start, stop) of every search, from the opening of S_norm after a release of
+    rst_n up to done or the next fall of rst_n, and the misses of searches that
+    never opened S_norm."""
+    time = waves["time"]
+    falls = falling_edges(time, waves["rstn"], threshold)
+    openings = falling_edges(time, waves["norm"], threshold)
+    dones = rising_edges(time, waves["done"], threshold)
+    spans = []
+    misses = []
+    for release in rising_edges(time, waves["rstn"], threshold):
+        reset = min((moment for moment in falls if moment > release), default=math.inf)
+        start = min((moment for moment in openings if release < moment < reset), default=None)
+        if start is None:
+            misses.append(f"S_norm never opened after the release at {release * 1e6:.2f} us")
+            continue
+        stop = min((moment for moment in dones if start < moment < reset), default=reset)
+        spans.append((start, stop))
+    return spans, misses
+
+
+def tap_misses(case, waves, threshold, first):
+    """Taps from first on: every tap off through each search, and the taps of the
+    planned GAIN at every other time, judged from FOLLOW after each change."""
+    time = waves["time"]
+    plan = gain_plan(case)
+    check_gain_pins(case, waves, threshold)
+    spans, misses = search_spans(waves, threshold)
+
+    # A GAIN change inside a search changes nothing at the taps, so the taps
+    # are judged right through it.
+    edges = {moment for span in spans for moment in span if first < moment < math.inf}
+    changes = {moment for moment, _ in plan[1:]
+               if first < moment and not any(start < moment < stop for start, stop in spans)}
+    bounds = sorted({first} | edges | changes)
+
+    for number, bound in enumerate(bounds):
+        begin = bound if number == 0 else bound + FOLLOW
+        end = math.inf
+        if number + 1 < len(bounds):
+            later = bounds[number + 1]
+            end = later if later in changes and later not in edges else later - EDGE
+        points = [index for index, moment in enumerate(time) if begin <= moment < end]
+        if not points:
+            raise BenchError(f"no point between {begin:.4g} and {end:.4g} s")
+
+        if any(start <= bound < stop for start, stop in spans):
+            title = f"search from {begin * 1e6:.2f} us"
+            on = None
+        else:
+            on = setting_at(plan, bound)
+            title = f"GAIN {on:02b} from {begin * 1e6:.2f} us"
         levels = {}
         for position, tap in enumerate(TAPS):
-            levels[tap] = position == setting
-            levels[tap.replace("tap", "tapb")] = position != setting
+            levels[tap] = position == on
+            levels[tap.replace("tap", "tapb")] = position != on
         wrong = {}
         for index in points:
             for name, level in levels.items():
                 if (waves[name][index] > threshold) != level:
                     wrong[name] = wrong.get(name, 0) + 1
         if wrong:
-            misses.append(f"GAIN {setting:02b} from {begin * 1e6:.2f} us: "
+            misses.append(f"{title}: "
                           + ", ".join(f"{name} {'low' if levels[name] else 'high'} at {count} points"
                                       for name, count in wrong.items()))
     return misses
@@ -437,7 +503,10 @@ def judge(case, waves, dvdd=DVDD):
 
     last = judge_search(case, waves, threshold, release, math.inf,
                         SEARCH_CYCLES if planned == 1 else None)
-    misses += last.misses + tap_misses(case, waves, threshold)
+    misses += last.misses
+
+    # taps from the same first clock edge, because S_norm gates them
+    misses += tap_misses(case, waves, threshold, times.release / 2)
     return Verdict(last.code, last.cycles, last.saturated, misses)
 
 
@@ -475,7 +544,7 @@ def parse_reset_log(log):
     if re.search(r"^\s*(fatal|error)\b", log, re.IGNORECASE | re.MULTILINE):
         raise BenchError("reset test stopped: " + log.strip().splitlines()[-1])
     figures = {}
-    for name in ("done_cycles", "unknown_outputs"):
+    for name in ("done_cycles", "unknown_outputs", "checked_bits"):
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"reset test printed {name} {len(found)} times")
@@ -484,6 +553,8 @@ def parse_reset_log(log):
         figures[name] = int(found[0])
     if figures["done_cycles"] > LIMIT_CYCLES:
         raise BenchError(f"reset test reached done after {figures['done_cycles']} cycles")
+    if figures["checked_bits"] == 0:
+        raise BenchError("reset test checked no output bit")
     return figures
 
 
@@ -527,7 +598,7 @@ def main():
             verdict = run_case(case, model, deck, os.path.join(folder, case.name))
             saturated = "-" if verdict.saturated is None else str(int(verdict.saturated))
             rows.append(f"{case.name:22s} {case.units:8.2f} "
-                        f"{offset_volts(case.units, model) * 1e3:9.4f} {gain_text(case):>8s} "
+                        f"{offset_volts(case.units, model) * 1e3:9.4f} {gain_text(case):>14s} "
                         f"{expected_code(case):9d} {verdict.code:6d} "
                         f"{int(expected_saturated(case)):9d} {saturated:>9s} "
                         f"{verdict.cycles:7.1f}  " + ("; ".join(verdict.misses) or "met"))
@@ -545,12 +616,13 @@ def main():
         handle.write(f"LSB of the model's DAC {lsb_volts(model) * 1e3:.4f} mV "
                      f"(iunit {model['iunit']:g} A, gm1 {model['gm1']:g} S, "
                      f"i1max {model['i1max']:g} A)\n\n")
-        handle.write(f"{'case':22s} {'LSB':>8s} {'vos mV':>9s} {'GAIN':>8s} "
+        handle.write(f"{'case':22s} {'LSB':>8s} {'vos mV':>9s} {'GAIN':>14s} "
                      f"{'expected':>9s} {'code':>6s} {'expected':>9s} {'saturated':>9s} "
                      f"{'cycles':>7s}  result\n")
         handle.write("\n".join(rows) + "\n\n")
         handle.write(f"Icarus reset test: done after {reset['done_cycles']} cycles, "
-                     f"{reset['unknown_outputs']} unknown output bits\n")
+                     f"{reset['unknown_outputs']} unknown of {reset['checked_bits']} "
+                     f"output bits checked\n")
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")

@@ -19,6 +19,8 @@ FULL    = logic.Case("plus_70", 70.0)
 CHANGES = logic.Case("gain_change", 21.45, gain=0b00,
                      gain_changes=((60.6, 0b11), (150.6, 0b01)))
 AGAIN   = logic.Case("reset_after_saturation", 70.0, reset_cycle=150.6)
+SEARCH  = logic.Case("gain_in_search", 21.45,
+                     gain_changes=((10.6, 0b11), (45.6, 0b00), (90.6, 0b10), (131.6, 0b00)))
 
 
 def text(name):
@@ -142,6 +144,20 @@ class GainPlan(unittest.TestCase):
             with self.subTest(case=case), self.assertRaises(logic.BenchError):
                 logic.gain_plan(case)
 
+    def test_listed_cases_change_gain_in_reset_and_search(self):
+        search = (2.5, logic.SEARCH_CYCLES)
+        before = [case for case in logic.CASES
+                  if any(cycle < 0 for cycle, _ in case.gain_changes)]
+        during = [case for case in logic.CASES
+                  if sum(search[0] < cycle < search[1] for cycle, _ in case.gain_changes) > 1]
+        pulse = [case for case in logic.CASES if case.reset_cycle is not None
+                 and any(case.reset_cycle < cycle < case.reset_cycle + logic.LOW_CYCLES
+                         for cycle, _ in case.gain_changes)]
+        self.assertTrue(before and during and pulse)
+        self.assertTrue(any(cycle > logic.SEARCH_CYCLES - 1
+                            for case in during for cycle, _ in case.gain_changes
+                            if cycle < logic.SEARCH_CYCLES))
+
     def test_listed_cases_hold_and_change_every_setting(self):
         steady = {case.gain for case in logic.CASES if not case.gain_changes}
         self.assertEqual(steady, {0b00, 0b01, 0b10, 0b11})
@@ -248,8 +264,10 @@ class Verdict(unittest.TestCase):
 
     def test_reset_ignored(self):
         result = verdict(RESTART, "waves_restart_ignored.txt")
-        self.assertEqual(len(result.misses), 1)
+        self.assertEqual(len(result.misses), 2)
         self.assertIn("not in normal mode with code zero", result.misses[0])
+        self.assertEqual(result.misses[1], "GAIN 01 from 7.06 us: tap10 low at 2 points,"
+                                           " tapb10 high at 2 points")
 
     def test_release_count(self):
         with self.assertRaises(logic.BenchError):
@@ -340,21 +358,91 @@ class Taps(unittest.TestCase):
 
     def test_complement(self):
         misses = verdict(CHANGES, "waves_tap_complement.txt").misses
-        self.assertEqual(misses, ["GAIN 00 from 0.01 us: tapb10 low at 5 points",
-                                  "GAIN 11 from 7.07 us: tapb10 low at 3 points",
+        self.assertEqual(misses, ["GAIN 00 from 0.50 us: tapb10 low at 4 points",
+                                  "search from 3.01 us: tapb10 low at 4 points",
+                                  "GAIN 11 from 14.26 us: tapb10 low at 1 points",
                                   "GAIN 01 from 16.07 us: tapb10 high at 3 points"])
 
     def test_wrong_tap_at_steady_gain(self):
         trace = waves(CODE_21, "waves_met.txt")
         trace["tap20"] = list(trace["tap10"])
         self.assertEqual(logic.judge(CODE_21, trace).misses,
-                         ["GAIN 01 from 0.01 us: tap20 high at 9 points"])
+                         ["GAIN 01 from 0.50 us: tap20 high at 4 points",
+                          "GAIN 01 from 14.26 us: tap20 high at 2 points"])
 
     def test_pins_against_the_plan(self):
         with self.assertRaises(logic.BenchError):
             verdict(CODE_21, "waves_gain_change.txt")
         with self.assertRaises(logic.BenchError):
             verdict(CHANGES, "waves_met.txt")
+
+    def test_tap_on_in_the_search(self):
+        self.assertEqual(verdict(CHANGES, "waves_tap_in_search.txt").misses,
+                         ["search from 3.01 us: tap5 high at 3 points, tapb5 low at 3 points,"
+                          " tap40 high at 1 points, tapb40 low at 1 points"])
+
+    def test_taps_off_after_done(self):
+        self.assertEqual(verdict(CODE_21, "waves_taps_off_after_done.txt").misses,
+                         ["GAIN 01 from 14.26 us: tap10 low at 2 points, tapb10 high at 2 points"])
+
+    def test_taps_off_in_reset(self):
+        trace = waves(CODE_21, "waves_met.txt")
+        trace["tap10"][1] = 0.0
+        self.assertEqual(logic.judge(CODE_21, trace).misses,
+                         ["GAIN 01 from 0.50 us: tap10 low at 1 points"])
+
+    def test_start_of_the_run_not_judged(self):
+        trace = waves(CODE_21, "waves_met.txt")
+        self.assertEqual(trace["tapb10"][0], 0.0)
+        self.assertEqual(logic.judge(CODE_21, trace).misses, [])
+
+    def test_changes_in_the_search(self):
+        result = verdict(SEARCH, "waves_gain_in_search.txt")
+        self.assertEqual(result.misses, [])
+        self.assertEqual(result.code, 21)
+
+    def test_glitch_at_a_change_in_the_search(self):
+        trace = waves(SEARCH, "waves_gain_in_search.txt")
+        index = trace["time"].index(2.061e-6)
+        trace["tap40"][index] = logic.DVDD
+        self.assertEqual(logic.judge(SEARCH, trace).misses,
+                         ["search from 1.26 us: tap40 high at 1 points"])
+
+    def test_first_setting_after_done(self):
+        trace = waves(SEARCH, "waves_gain_in_search.txt")
+        after = [index for index, moment in enumerate(trace["time"]) if moment > 14.2505e-6]
+        for index in after:
+            trace["tap5"][index], trace["tapb5"][index] = 0.0, logic.DVDD
+            trace["tap10"][index], trace["tapb10"][index] = logic.DVDD, 0.0
+        self.assertEqual(logic.judge(SEARCH, trace).misses,
+                         ["GAIN 00 from 14.26 us: tap5 low at 2 points, tapb5 high at 2 points,"
+                          " tap10 high at 2 points, tapb10 low at 2 points"])
+
+    def test_search_never_opened(self):
+        trace = waves(CODE_21, "waves_met.txt")
+        trace["norm"] = [logic.DVDD] * len(trace["time"])
+        misses = logic.judge(CODE_21, trace).misses
+        self.assertIn("S_norm never opened after the release at 1.00 us", misses)
+        self.assertIn("GAIN 01 from 0.50 us: tap10 low at 2 points, tapb10 high at 2 points",
+                      misses)
+
+    def test_taps_follow_in_a_reset_pulse(self):
+        result = verdict(RESTART, "waves_restart.txt")
+        self.assertEqual(result.misses, [])
+        trace = waves(RESTART, "waves_restart.txt")
+        index = trace["time"].index(7.3e-6)
+        trace["tap10"][index] = 0.0
+        self.assertEqual(logic.judge(RESTART, trace).misses,
+                         ["GAIN 01 from 7.06 us: tap10 low at 1 points"])
+
+    def test_empty_span(self):
+        trace = waves(CHANGES, "waves_gain_change.txt")
+        keep = [index for index, moment in enumerate(trace["time"])
+                if not 14.2505e-6 < moment < 16.06e-6]
+        for name in trace:
+            trace[name] = [trace[name][index] for index in keep]
+        with self.assertRaises(logic.BenchError):
+            logic.judge(CHANGES, trace)
 
 
 # ----------------------------------------------------------------------------
@@ -365,13 +453,14 @@ class ResetLog(unittest.TestCase):
 
     def test_met(self):
         self.assertEqual(logic.parse_reset_log(text("reset_met.log")),
-                         {"done_cycles": 134, "unknown_outputs": 0})
+                         {"done_cycles": 134, "unknown_outputs": 0, "checked_bits": 2700})
 
     def test_unknown_outputs_counted(self):
         self.assertEqual(logic.parse_reset_log(text("reset_unknown.log"))["unknown_outputs"], 3)
 
     def test_unreadable(self):
-        for name in ("reset_no_done.log", "reset_garbled.log", "reset_missing.log"):
+        for name in ("reset_no_done.log", "reset_garbled.log", "reset_missing.log",
+                     "reset_nothing_checked.log"):
             with self.subTest(name=name), self.assertRaises(logic.BenchError):
                 logic.parse_reset_log(text(name))
 
