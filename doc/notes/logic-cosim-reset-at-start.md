@@ -6,4 +6,6 @@ The Verilator model of the logic starts with every register at zero, and it runs
 
 The logic bench therefore checks the reset state (normal mode, code zero, done low) from half the release delay, 0.5 us, up to the release. The calibrate bench reads its own offset at 2 us and releases rst_n at 2.5 us, so it does not depend on the first 50 ns either.
 
+The taps share the gap now that mode_ctrl gates them with S_norm, so that every tap is off from the release to done (architecture, section 12.3). In the first run of the logic bench on the gated logic every tap was off, with its complement high, from 2 ns to 53 ns (case plus_31p95), while the tap check then started 10 ns after time zero. The tap check now starts at the same 0.5 us as the reset state. In the built logic the reset level holds S_norm set, so the taps follow GAIN from power-up.
+
 Every figure in this note comes from the behavioural model with the co-simulated logic.
