@@ -1,6 +1,6 @@
-bertrim noise -- input-referred noise at 1 MHz
+bertrim noise -- input-referred noise at 1 MHz and 10 kHz
 * ============================================================================
-* noise.sp -- noise at 1 MHz referred to the IN pin
+* noise.sp -- noise at 1 MHz and 10 kHz referred to the IN pin
 * ============================================================================
 .include fixture.spice
 .include controls.spice
@@ -40,6 +40,7 @@ alter Rsrc noisy=0
 
 * Settings and codes go onto the static control sources with alter, because
 * a reset would reload the circuit and bring the source's noise back.
+set en_low_worst = 0
 foreach setting $gains
   set en_worst = 0
   foreach code $codes
@@ -55,7 +56,12 @@ foreach setting $gains
     end
     let code = $code
     source $ROOT/benches/set_code.ngs
-    ac lin 1 1e6 1e6
+    if $setting = 10
+      set sweep = ( dec 1 10k 1e6 )
+    else
+      set sweep = ( lin 1 1e6 1e6 )
+    end
+    ac $sweep
     strcmp stale "$curplot" "$previous"
     if $stale = 0
       echo "ERROR: no small-signal run at gain $setting, code $code"
@@ -63,15 +69,33 @@ foreach setting $gains
     end
     set previous = "$curplot"
     let gain_in = mag(v(out)/v(in))
-    set gain_in = "$&gain_in"
-    noise v(out) Vin lin 1 1e6 1e6
-    let en = onoise_spectrum/$gain_in*1e9
     if $setting = 10
+      let gain_top = gain_in[2]
+      let gain_low = gain_in[0]
+      set gain_low = "$&gain_low"
+    else
+      let gain_top = gain_in
+    end
+    set gain_in = "$&gain_top"
+
+    * A sweep adds a plot of integrated noise after the spectra.
+    noise v(out) Vin $sweep
+    if $setting = 10
+      setplot previous
+      let en = onoise_spectrum[2]/$gain_in*1e9
+      let en_low = onoise_spectrum[0]/$gain_low*1e9
       if $code < 0
         echo "en_code_minus63_nv = $&en"
+        echo "en_10k_code_minus63_nv = $&en_low"
       else
         echo "en_code{$code}_nv = $&en"
+        echo "en_10k_code{$code}_nv = $&en_low"
       end
+      if en_low > $en_low_worst
+        set en_low_worst = "$&en_low"
+      end
+    else
+      let en = onoise_spectrum/$gain_in*1e9
     end
     if en > $en_worst
       set en_worst = "$&en"
@@ -79,6 +103,7 @@ foreach setting $gains
   end
   if $setting = 10
     echo "en_nv = $en_worst"
+    echo "en_10k_nv = $en_low_worst"
   else
     echo "en_x{$setting}_nv = $en_worst"
   end
