@@ -58,8 +58,8 @@ Rshortb  shb_src  shortb   100
 Rclk     clk_src  cmpclk   100
 Rclkb    clkb_src cmpclkb  100
 
-* at most nine decision slots: the null, four window steps, four bisections
-.param slots=9
+* at most seven decision slots: the null, four window steps, two bisections
+.param slots=7
 .tran 1n {slots*1600n} 0 20n
 .csparam slots={slots}
 
@@ -277,10 +277,10 @@ let x_null = x1
 
 * ---------------------------------------------------------------- decision sequence
 * flip point on INP at code k
-* The decision at the null gives the side of the flip, and a second one 0.125
-* LSB further (2.5 times the limit) closes the window. Four bisections then
-* resolve the flip to 0.008 LSB. A flip outside the window is bracketed by
-* steps to 0.5, 2 and 4 LSB, so a large miss still gives a figure.
+* The decision at the null gives the side of the flip, and a second one
+* 0.0625 LSB further closes the window. Two bisections then bound the flip to
+* 1/64 LSB. A flip outside the window is bracketed by steps to 0.25, 1 and 4
+* LSB, so a large miss still gives a figure.
 * A code step moves the residual by one LSB as a step of INP does, so the
 * decisions at codes k - 1 and k + 1 with INP at VCM are covered by the same
 * search and are not run on their own.
@@ -291,9 +291,9 @@ let trial = 0
 let width = 0
 let found = 0
 let bisections = 0
-while bisections < 4
+while bisections < 2
   if trial ge slots
-    echo "ERROR: decision slots used up before four bisections"
+    echo "ERROR: decision slots used up before two bisections"
     quit 1
   end
   alter vinp dc = $&x
@@ -351,7 +351,7 @@ while bisections < 4
       end
       let width = 4 * width
       if width = 0
-        let width = 0.125
+        let width = 0.0625
       end
       if width gt 4
         let width = 4
@@ -368,9 +368,16 @@ while bisections < 4
 end
 
 * ---------------------------------------------------------------- figures
+* The error is taken at the end of the last interval farther from the null,
+* so that the coarse step can only overstate it. The flip itself is the
+* interval's middle.
 let flip = (x_in + x_out) / 2
-let flip_error_lsb = abs(flip - x_null) / lsb
-let flip_error_uv = 1e6 * abs(flip - x_null)
+let flip_error = abs(x_out - x_null)
+if abs(x_in - x_null) gt flip_error
+  let flip_error = abs(x_in - x_null)
+end
+let flip_error_lsb = flip_error / lsb
+let flip_error_uv = 1e6 * flip_error
 let code_null = k
 let lsb_mv = 1000 * lsb
 let null_mv = 1000 * x_null
