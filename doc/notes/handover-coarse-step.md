@@ -24,7 +24,8 @@ Both versions were run at tt (`signoff sim signoff/bertrim.toml handover
 | 0.125 LSB window, four bisections, middle | 6 | 118.8 s | 0.0039062 | -0.014863 | -0.015923 |
 | 0.0625 LSB window, two bisections, far end | 4 | 103.0 s | 0.015625 | -0.014863 | -0.016982 |
 
-The two flips agree within the new interval. The seven operating points of
+Run again side by side, the two versions took 121.9 s and 93.3 s. The two
+flips agree within the new interval. The seven operating points of
 the code and null search are common to both versions, so the run time falls
 by less than the number of slots. The comparator threshold that the bench
 derives from the middle of the interval (threshold_mv) moved from 0.010 to
