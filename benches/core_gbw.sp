@@ -17,7 +17,7 @@ Csrc    in       0      1p
 * core at code zero, with its own reference
 Xbias   vdd 0 pbias pcas pdac  bias
 Xdut    vdd 0 vcm inn oa pbias pcas pdac
-+       0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd  core
++       0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd 0 0 vdd vdd  core
 
 * feedback network in normal mode at gain 10, and the next stage
 Xsw     vdd 0 in out oa innf vcm vdd 0 0 vdd 0 vdd

@@ -20,7 +20,7 @@ Vin     in_src   0      dc {vdd/2+vcm_shift}
 * tap from its loop_gain
 Xbiasl  vdd 0 pbiasl pcasl pdacl  bias
 Xcorel  vdd 0 vcm innl oal pbiasl pcasl pdacl
-+       0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd  core
++       0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 vdd t20l t40l tb20l tb40l  core
 Vnorml  norml    0      {vdd*loop_norm}
 Vnormbl normbl   0      {vdd*(1-loop_norm)}
 Vrstl   rstl     0      {vdd*loop_rst}

@@ -18,7 +18,7 @@ Cload   out     0       2p
 * core with its reference and switches, wired as in the top cell
 Xbias   vdd 0 pbias pcas pdac  bias
 Xcore   vdd 0 inp inn oa pbias pcas pdac
-+       b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 h hb s sb  core
++       b5 b4 b3 b2 b1 b0 bb5 bb4 bb3 bb2 bb1 bb0 h hb s sb t20 t40 tb20 tb40  core
 Xsw     vdd 0 in out oa inn vcm norm normb short shortb rst rstb
 +       t5 t10 t20 t40 tb5 tb10 tb20 tb40  switches
 

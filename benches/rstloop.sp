@@ -2,9 +2,9 @@ bertrim rstloop -- phase margin of the reset follower
 * ============================================================================
 * rstloop.sp -- reset follower loop gain by Tian's method
 * ============================================================================
-* The force switch of the selected tap stays on in reset mode, so the string
-* loads the follower. Gain 5 loads it most.
-.param loop_norm=0 loop_rst=1 loop_gain=5
+* Every tap is off from the release to done, so the follower of the search
+* runs without the string and with the whole Miller capacitor.
+.param loop_norm=0 loop_rst=1 loop_gain=0
 .include loop_break.spice
 
 .control

@@ -13,7 +13,7 @@ Xbias   VDD VSS PBIAS PCAS PDAC  bias
 
 * amplifier and trim DAC
 Xcore   VDD VSS INP INN OA PBIAS PCAS PDAC
-+       B5 B4 B3 B2 B1 B0 BB5 BB4 BB3 BB2 BB1 BB0 H HB S SB  core
++       B5 B4 B3 B2 B1 B0 BB5 BB4 BB3 BB2 BB1 BB0 H HB S SB T20H T40H T20HB T40HB  core
 
 * gain string, tap and mode switches
 Xsw     VDD VSS IN OUT OA INN VCM NORMH NORMHB SHORTH SHORTHB RSTH RSTHB

@@ -64,20 +64,20 @@ XRF40  F39    F40    VSS    rppd  w=2u  l=15.2u    ; tap of gain 40
 * where an NMOS-heavy gate gave -55 dBc of second harmonic.
 XMF5N  OA     T5      F05   VSS   sg13_hv_nmos  w=16u  l=0.45u  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u   ; 136 ohm at tt, pole with 2 pF near 600 MHz
 XMF5P  OA     TB5     F05   VDD   sg13_hv_pmos  w=80u  l=0.45u  as=27.2p  ad=27.2p  ps=160.7u  pd=160.7u   ; five NMOS widths, flat within 10 % over VCM +-0.5 V
-XMS5N  F05    T5      OUT   VSS   sg13_hv_nmos  w=8u   l=0.45u  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u   ; 270 ohm, 2 pF load current only
-XMS5P  F05    TB5     OUT   VDD   sg13_hv_pmos  w=40u  l=0.45u  as=13.6p  ad=13.6p  ps=80.68u  pd=80.68u   ; as the force PMOS
+XMS5N  F05    T5      OUT   VSS   sg13_hv_nmos  w=22u  l=0.45u  as=7.48p  ad=7.48p  ps=44.68u  pd=44.68u   ; 85 to 125 ohm with its PMOS, load current only
+XMS5P  F05    TB5     OUT   VDD   sg13_hv_pmos  w=110u l=0.45u  as=37.4p  ad=37.4p  ps=220.7u  pd=220.7u   ; as the force PMOS
 XMF10N OA     T10     F10   VSS   sg13_hv_nmos  w=16u  l=0.45u  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u
 XMF10P OA     TB10    F10   VDD   sg13_hv_pmos  w=80u  l=0.45u  as=27.2p  ad=27.2p  ps=160.7u  pd=160.7u
-XMS10N F10    T10     OUT   VSS   sg13_hv_nmos  w=8u   l=0.45u  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XMS10P F10    TB10    OUT   VDD   sg13_hv_pmos  w=40u  l=0.45u  as=13.6p  ad=13.6p  ps=80.68u  pd=80.68u
+XMS10N F10    T10     OUT   VSS   sg13_hv_nmos  w=22u  l=0.45u  as=7.48p  ad=7.48p  ps=44.68u  pd=44.68u
+XMS10P F10    TB10    OUT   VDD   sg13_hv_pmos  w=110u l=0.45u  as=37.4p  ad=37.4p  ps=220.7u  pd=220.7u
 XMF20N OA     T20     F20   VSS   sg13_hv_nmos  w=16u  l=0.45u  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u
 XMF20P OA     TB20    F20   VDD   sg13_hv_pmos  w=80u  l=0.45u  as=27.2p  ad=27.2p  ps=160.7u  pd=160.7u
-XMS20N F20    T20     OUT   VSS   sg13_hv_nmos  w=8u   l=0.45u  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XMS20P F20    TB20    OUT   VDD   sg13_hv_pmos  w=40u  l=0.45u  as=13.6p  ad=13.6p  ps=80.68u  pd=80.68u
+XMS20N F20    T20     OUT   VSS   sg13_hv_nmos  w=22u  l=0.45u  as=7.48p  ad=7.48p  ps=44.68u  pd=44.68u
+XMS20P F20    TB20    OUT   VDD   sg13_hv_pmos  w=110u l=0.45u  as=37.4p  ad=37.4p  ps=220.7u  pd=220.7u
 XMF40N OA     T40     F40   VSS   sg13_hv_nmos  w=16u  l=0.45u  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u
 XMF40P OA     TB40    F40   VDD   sg13_hv_pmos  w=80u  l=0.45u  as=27.2p  ad=27.2p  ps=160.7u  pd=160.7u
-XMS40N F40    T40     OUT   VSS   sg13_hv_nmos  w=8u   l=0.45u  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XMS40P F40    TB40    OUT   VDD   sg13_hv_pmos  w=40u  l=0.45u  as=13.6p  ad=13.6p  ps=80.68u  pd=80.68u
+XMS40N F40    T40     OUT   VSS   sg13_hv_nmos  w=22u  l=0.45u  as=7.48p  ad=7.48p  ps=44.68u  pd=44.68u
+XMS40P F40    TB40    OUT   VDD   sg13_hv_pmos  w=110u l=0.45u  as=37.4p  ad=37.4p  ps=220.7u  pd=220.7u
 
 * ----------------------------------------------------------------------------
 * mode switches
