@@ -24,8 +24,12 @@ VIA_A  = 0.19    # V1.a to V4.a, via size
 PAD    = 0.40    # via with 0.105 around (V*.c1), and the area of M2.d to M4.d alone
 TV1_A  = 0.42    # TV1.a, TopVia1 size
 TV1_C  = 0.10    # TV1.c, Metal5 around TopVia1
+TV1_D  = 0.42    # TV1.d, TopMetal1 around TopVia1
 TM1_A  = 1.64    # TM1.a, TopMetal1 width
+MIM_C  = 0.60    # MIM.c, Metal5 around MIM
+MIM_E  = 0.60    # MIM.e, TopMetal1 to another MIM
 NW_B1  = 1.80    # NW.b1, PWell between wells of two nets
+NW_C1  = 0.62    # NW.c1 and NW.d1, NWell to thick-oxide Activ outside it
 PSD_C  = 0.40    # pSD.i1, pSD around a thick-oxide PMOS gate, as the PCell draws it
 
 # PCell geometry of pmosHV and nmosHV
@@ -34,6 +38,8 @@ SD_GAP = 0.04    # gate to source and drain Activ
 
 STRAP  = 2 * (CNT_E - M1_B) + CNT_A      # Metal1 over a row of gate contacts
 COVER  = CNT_A / 2 + M1_C1               # Metal1 beyond a contact's centre
+POLY_PAD = CNT_A + 2 * CNT_D             # poly around a lone gate contact
+VIA_PITCH = 0.6                          # vias along a wide line
 
 LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0),
          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
@@ -45,10 +51,15 @@ LABEL = 25
 # ----------------------------------------------------------------------------
 # d is a dummy. Pair rows from the bottom up: A is XM1 (INN), B is XM2 (INP),
 # each 4 devices of 50/1.
-# Mirror: A is XM3 (diode), B is XM4, each 2 devices of 4/1.
+# Mirror: A is XM3 (diode), B is XM4, each 2 upright devices of 4/6.
 PAIR   = ["dABBAd",
           "dBAABd"]
 MIRROR = "dABBAd"
+
+# Miller capacitor units from the top down: Z on NZ (XCF1, XCF2), A on NA
+# (XCA), B on NB (XCB1 to XCB3), between two dummy strips, so that every unit
+# has a MIM edge at the same distance above and below it.
+CAPS   = "dZZABBBd"
 
 # Trim units by group (5 is the MSB group, 0 the LSB unit, H the half cell),
 # from the top row down, inside a ring of dummies. Every group is symmetric
@@ -168,15 +179,27 @@ def well_taps(left, right, y, height, rail):
     via(right + 0.5, rail, 1, 2)
 
 
+def via_row(x1, x2, y, lower, upper):
+    """Vias along a wide line, from x1 to x2."""
+    for i in range(int((x2 - x1 - PAD) / VIA_PITCH) + 1):
+        via(x1 + PAD / 2 + i * VIA_PITCH, y, lower, upper)
+
+
 # ----------------------------------------------------------------------------
 # floorplan (um)
 # ----------------------------------------------------------------------------
 # The channel runs along the bottom. The trim DAC's switches and unit array
-# stand on it at the left, and the op-amp is stacked on it at the right: tail,
-# input pair, mirror, second stage, and the Miller capacitor on top. TRIMA and
-# TRIMB rise from the channel side by side in a spine between the two halves.
-CHANNEL   = {"VSS": 0.0, "VDD": 0.8, "TRIMA": 1.6, "TRIMB": 2.4, "PBIAS": 3.2, "PCAS": 4.0}
-CHANNEL_X = (-2.5, 90.5)
+# stand on it at the left, and the op-amp is stacked on it in the middle: tail,
+# input pair, mirror, second stage, and a band of part and hold switches on
+# top. The Miller capacitor stands in its own column at the right. TRIMA and
+# TRIMB rise from the channel side by side in a spine between the DAC and the
+# op-amp. The second stage takes VSS and VDD on their own wide drops, VSS at
+# the left of the op-amp and VDD in the gap before the capacitor column,
+# beside the four gate lines of the Cc switches.
+CHANNEL   = {"VSS": -2.4, "VDD": 0.0, "TRIMA": 1.6, "TRIMB": 2.4, "PBIAS": 3.2, "PCAS": 4.0,
+             "TB40": -4.0, "TB20": -4.8, "T40": -5.6, "T20": -6.4}
+SUPPLY_W  = 2.0                                       # VSS and VDD lines of the channel
+CHANNEL_X = (-2.5, 119.9)
 SPINE     = {"TRIMA": 51.9, "TRIMB": 52.5}
 SWITCH_Y  = 9.8
 ARRAY_X, ARRAY_Y = 0.0, 18.3
@@ -184,9 +207,22 @@ SLOT_W, SLOT_H = 5.0, 9.0
 
 TAIL_AT   = (59.5, 5.5)                               # left tap, well in line with the pair's at the right
 PAIR_AT   = (54.0, TAIL_AT[1] + 14.5 + NW_B1 + 0.1)   # left tap of the lower row, wells NW.b1 apart
-MIRROR_AT = (54.0, 52.4)                              # left substrate tap
-STAGE_AT  = (62.5, 58.9)                              # driver
-CAP_AT    = (55.4, 75.9)
+MIRROR_AT = (54.0, 53.0)                              # left substrate tap
+STAGE_AT  = (60.0, 62.0)                              # XM7
+HOLD_AT   = (70.0, 93.0)                              # XHA
+PART_AT   = (80.0, 98.5)                              # XSA
+RES_AT    = (51.4, 90.72)                             # XRZ, top contact on the NZ line
+CAP_AT    = (104.6, 6.6)                              # MIM of the lower dummy strip
+
+# The second stage's 0.6 mA has its own drops of 4 um of Metal3 (88 mohm/sq,
+# 1.8 ohm for VSS and 1.4 ohm for VDD, about 1 mV), and the channel's supply
+# lines are 2 um wide (1.1 ohm from the VDD drop to the right end).
+DROP_W    = 4.0
+VSS_DROP  = 55.3
+VDD_DROP  = 95.6
+CONTROL_X = {"TB40": 98.4, "TB20": 99.0, "T40": 99.6, "T20": 100.2}
+NODE_X    = {"NB": 101.2, "NA": 101.9, "NZ": 102.6}  # Metal4 lines beside the capacitor column
+NZ_Y      = PART_AT[1] + 0.5                          # Metal2 from XRZ along the part switches
 
 
 def drop(x, y, net, lower=2):
@@ -196,14 +232,23 @@ def drop(x, y, net, lower=2):
     via(x, CHANNEL[net], 3, 4)
 
 
+def wide_drop(x, y, net):
+    """Metal3 of DROP_W from a Metal2 line at height y down to a channel supply line."""
+    left, right = x - DROP_W / 2, x + DROP_W / 2
+    vwire("m3", x, CHANNEL[net] - SUPPLY_W / 2 + 0.2, y + 0.5, DROP_W)
+    via_row(left, right, y, 2, 3)
+    for row in (-0.5, 0.0, 0.5):
+        via_row(left, right, CHANNEL[net] + row, 3, 4)
+
+
 def channel():
     """Metal4 lines along the bottom, and the spine of TRIMA and TRIMB on Metal3."""
     for net, y in CHANNEL.items():
         if net not in SPINE:
-            hwire("m4", y, *CHANNEL_X, 0.4)
+            hwire("m4", y, *CHANNEL_X, SUPPLY_W if net in ("VSS", "VDD") else 0.4)
             label("m4", net, 30.0, y)
     # up to the resistor's lower contact and the mirror's TRIMB line
-    tops = {"TRIMA": CAP_AT[1] - 0.28, "TRIMB": MIRROR_AT[1] + 4.9}
+    tops = {"TRIMA": RES_AT[1] - 0.28, "TRIMB": MIRROR_AT[1] + MIRROR_H - SD / 2}
     for net, x in SPINE.items():
         vwire("m3", x, CHANNEL[net], tops[net])
         via(x, CHANNEL[net], 3, 4)
@@ -214,10 +259,16 @@ def channel():
 # op-amp
 # ----------------------------------------------------------------------------
 PAIR_ROW = 15.8
+MIRROR_W, MIRROR_L = 4, 6
+MIRROR_GAP = 1.0                                      # poly contact between devices, Cnt.e to both
+MIRROR_H = MIRROR_L + 2 * (SD + SD_GAP)
+CAP_UNIT = 13.4                                       # 0.27 pF, Cc/6
+CAP_DUMMY = 3.32                                      # narrowest strip whose TopMetal1 the PCell insets as in a unit
+CAP_INSET = 0.4                                       # TopMetal1 inside the MIM, as the PCell draws it
 
 
 def tail(x, y):
-    """XM5 100/2 and its cascode XM5C 50/1 in the VDD well; returns where TAIL leaves it."""
+    """XM5 100/2 and its cascode XM5C 50/1 in the VDD well; returns where TAIL leaves it and the gate drops."""
     well(x - 1.0, y - 1.0, x + 32.1, y + 13.5)
     well_taps(x, x + 30.3, y, 12.5, y + 2.0)
     source = Mos("pmosHV", 100, 2, 8, x + 2.5, y)
@@ -237,7 +288,7 @@ def tail(x, y):
     drop(source.gates[4], y + 13.4, "PBIAS")
     cascode.tap_gate(cascode.gate(), cascode.gates[2], y + 13.4)
     drop(cascode.gates[2], y + 13.4, "PCAS")
-    return x + 31.6, y + 10.5
+    return (x + 31.6, y + 10.5), {"PBIAS": source.gates[4], "PCAS": cascode.gates[2]}
 
 
 def pair(x, y, tail):
@@ -280,81 +331,256 @@ def pair(x, y, tail):
     label("m2", "INP", x + 5.0, y + 14.2)
 
 
+def poly_contact(x, y, *edges):
+    """Gate contact at (x, y) on a poly pad that reaches out to the device edges given."""
+    reach = [x - POLY_PAD / 2, x + POLY_PAD / 2, *edges]
+    box("poly", min(reach), y - POLY_PAD / 2, max(reach), y + POLY_PAD / 2)
+    square("cont", x, y, CNT_A)
+    square("m1", x, y, CNT_A + 2 * M1_C1)
+
+
 def mirror(x, y):
-    """NMOS load mirror, one common-centroid row between substrate ties; returns its VSS drop."""
-    ptap(x, y, 4)
-    ptap(x + 18.0, y, 4)
-    hwire("m2", y + 1.0, x + 0.35, x + 18.65, 0.4)
-    hwire("m2", y + 3.0, SPINE["TRIMA"] - 0.2, x + 14.0, 0.4)
-    hwire("m2", y + 4.9, SPINE["TRIMB"] - 0.15, x + 14.0)
-    via(x + 0.5, y + 1.0, 1, 2)
-    via(x + 18.5, y + 1.0, 1, 2)
-    place_x = x + 1.5
-    for side in MIRROR:
-        device = Mos("nmosHV", 4, 1, 1, place_x, y)
-        strap = device.gate()
+    """NMOS load mirror, one common-centroid row of upright devices between substrate ties."""
+    pitch = MIRROR_W + MIRROR_GAP
+    first = x + 1.0 + MIRROR_GAP
+    last = first + len(MIRROR) * pitch - MIRROR_GAP
+    ptap(x, y, MIRROR_H)
+    ptap(last + MIRROR_GAP, y, MIRROR_H)
+    hwire("m1", y - 0.1, x, last + MIRROR_GAP + 1.0, 0.7)
+
+    gate_y, drain_y = y + MIRROR_H / 2, y + MIRROR_H - SD / 2
+    lines = {"TRIMB": drain_y, "TRIMA": drain_y + 1.0}
+    hwire("m2", lines["TRIMB"], SPINE["TRIMB"] - 0.15, last)
+    hwire("m2", lines["TRIMA"], SPINE["TRIMA"] - 0.2, last, 0.4)
+    for i, side in enumerate(MIRROR):
+        left = first + i * pitch
+        upright(left, y, MIRROR_L, "nmosHV", MIRROR_W)
+        middle = left + MIRROR_W / 2
         if side == "d":
-            device.tie(strap, 0)
-            device.join([0, 1], y + 1.0)
+            # gate and drain to the source bar through the outer gap
+            outer = left - MIRROR_GAP / 2 if i == 0 else left + MIRROR_W + MIRROR_GAP / 2
+            poly_contact(outer, gate_y, left if i == 0 else left + MIRROR_W)
+            vwire("m1", outer, y - 0.1, drain_y + 0.08)
+            hwire("m1", drain_y, outer, middle, 0.16)
+            continue
+        if side == "A":
+            via(middle, drain_y, 1, 2)
         else:
-            device.join([0], y + 1.0)
-            if side == "A":
-                device.tie(strap, 1)
-            else:
-                device.join([1], y + 3.0)
-            device.tap_gate(strap, device.gates[0], y + 4.9)
-        place_x = device.right + 1.0
-    via(SPINE["TRIMA"], y + 3.0, 2, 3)
-    via(SPINE["TRIMB"], y + 4.9, 2, 3)
-    drop(x + 5.2, y + 1.0, "VSS")
-    return x + 5.2, y + 1.0
+            vwire("m1", middle, drain_y, lines["TRIMA"])
+            via(middle, lines["TRIMA"], 1, 2)
+        if MIRROR[i + 1] != "d":
+            # gates bridged to the next device, the contact up to TRIMB
+            gap = left + MIRROR_W + MIRROR_GAP / 2
+            poly_contact(gap, gate_y, left + MIRROR_W, left + pitch)
+            vwire("m1", gap, gate_y - COVER, drain_y)
+            via(gap, drain_y, 1, 2)
+    via(SPINE["TRIMA"], lines["TRIMA"], 2, 3)
+    via(SPINE["TRIMB"], lines["TRIMB"], 2, 3)
+    drop(first + 3 * pitch - MIRROR_GAP / 2, y - 0.1, "VSS", 1)
 
 
-def second_stage(x, y, vss):
-    """XM6 48/1 and its current source XM7 135/1; returns where OUT leaves it."""
-    driver = Mos("nmosHV", 48, 1, 4, x, y)
-    hwire("m2", y + 2.0, vss[0] - 0.15, driver.strips[4], 0.4)
-    driver.join([0, 2, 4], y + 2.0)
-    via(vss[0], y + 2.0, 2, 3)
-    vwire("m3", vss[0], vss[1], y + 2.0)
-    driver.tap_gate(driver.gate(), driver.gates[2], y + 12.9)
-    hwire("m2", y + 12.9, SPINE["TRIMA"] - 0.15, driver.gates[2])
-    via(SPINE["TRIMA"], y + 12.9, 2, 3)
+def second_stage(x, y, gates):
+    """XM7 270/1 and the replica source XMH1 in the VDD well, XM7C 270/0.5 over XM7, XM6 16/1 beside it.
 
-    well(x + 7.5, y - 1.0, x + 29.1, y + 15.0)
-    well_taps(x + 9.0, x + 27.1, y, 13.5, y + 10.0)
-    load = Mos("pmosHV", 135, 1, 10, x + 11.5, y)
-    load.join(range(0, 11, 2), y + 10.0)
-    drop(x + 27.6, y + 10.0, "VDD")
-    load.tap_gate(load.gate(), load.gates[5], y + 14.4)
-    drop(load.gates[5], y + 14.4, "PBIAS")
+    Returns where NH and OUT leave it.
+    """
+    source = Mos("pmosHV", 270, 1, 20, x, y)
+    replica = Mos("pmosHV", 2, 2, 1, x - 3.5, y + 11.5)
+    right = source.right
+    upper = y + 15.0
+    cascode = Mos("pmosHV", 270, 0.5, 20, right - (SD + 20 * (0.5 + SD + 2 * SD_GAP)), upper)
+    driver = Mos("nmosHV", 16, 1, 2, x - 2.0, upper + 3.0)
 
-    hwire("m2", y + 6.0, driver.strips[1], load.strips[9], 0.4)
-    driver.join([1, 3], y + 6.0)
-    load.join(range(1, 10, 2), y + 6.0)
-    label("m2", "OUT", x + 8.0, y + 6.0)
-    return x + 21.0, y + 6.0
+    # well, taps and the VDD drop
+    left = cascode.strips[0] - SD / 2
+    well(x - 6.5, y - 1.0, right + 3.5, y + 14.5)
+    well(left - 3.5, y + 14.5, right + 3.5, upper + 14.5)
+    ntap(x - 5.5, y, 13.5)
+    ntap(right + 1.5, y, upper + 13.5 - y)
+    ntap(left - 2.5, upper + 1.5, 12)
+    hwire("m2", upper + 11.0, left - 2.15, right + 2.15, 0.4)
+    via(left - 2.0, upper + 11.0, 1, 2)
+    via(right + 2.0, upper + 11.0, 1, 2)
+    hwire("m2", y + 2.0, x - 5.15, VDD_DROP + DROP_W / 2, 1.0)
+    via(x - 5.0, y + 2.0, 1, 2)
+    via(right + 2.0, y + 2.0, 1, 2)
+    source.join(range(0, 21, 2), y + 2.0)
+    wide_drop(VDD_DROP, y + 2.0, "VDD")
+
+    # O7 between the two rows
+    hwire("m2", y + 11.5, source.strips[1] - 0.2, source.strips[19] + 0.2, 0.6)
+    source.join(range(1, 20, 2), y + 11.5)
+    hwire("m2", upper + 2.0, cascode.strips[0] - 0.2, cascode.strips[20] + 0.2, 0.6)
+    cascode.join(range(0, 21, 2), upper + 2.0)
+    for i in (2, 10, 16):
+        via(cascode.strips[i], y + 11.5, 2, 3)
+        vwire("m3", cascode.strips[i], y + 11.5, upper + 2.0)
+        via(cascode.strips[i], upper + 2.0, 2, 3)
+
+    # gates on the tail's drops of PBIAS and PCAS
+    strap = source.gate()
+    replica.gate()
+    hwire("m1", strap, replica.gates[0], source.gates[0], STRAP)
+    source.tap_gate(strap, gates["PBIAS"], strap + 0.6)
+    drop(gates["PBIAS"], strap + 0.6, "PBIAS")
+    cascode_strap = cascode.gate()
+    cascode.tap_gate(cascode_strap, gates["PCAS"], cascode_strap + 0.7)
+    drop(gates["PCAS"], cascode_strap + 0.7, "PCAS")
+
+    # replica source XMH1, from the left tap to NH
+    hwire("m1", y + 12.5, x - 5.1, replica.strips[0], 0.3)
+    via(replica.strips[1], y + 12.5, 1, 3)
+
+    # XM6, its VSS drop and a substrate tie
+    ptap(x - 4.0, upper + 3.0, 4)
+    hwire("m2", upper + 4.0, VSS_DROP - DROP_W / 2, driver.strips[2] + 0.2, 1.0)
+    driver.join([0, 2], upper + 4.0)
+    via(x - 3.5, upper + 4.0, 1, 2)
+    wide_drop(VSS_DROP, upper + 4.0, "VSS")
+    driver_strap = driver.gate()
+    via(driver.gates[0], driver_strap, 1, 2)
+    hwire("m2", driver_strap, SPINE["TRIMA"] - 0.15, driver.gates[0])
+    via(SPINE["TRIMA"], driver_strap, 2, 3)
+
+    # OUT, up to Metal5 for the capacitor column
+    out_y = upper + 7.0
+    hwire("m2", out_y, driver.strips[1] - 0.2, cascode.strips[19] + 0.2, 0.6)
+    driver.join([1], out_y)
+    cascode.join(range(1, 20, 2), out_y)
+    label("m2", "OUT", driver.strips[1] + 2.0, out_y)
+    via(cascode.strips[15], out_y, 2, 5)
+    return (replica.strips[1], y + 12.5), (cascode.strips[15], out_y)
 
 
-def compensation(x, y, out):
-    """Nulling resistor at the top of the TRIMA spine, Miller capacitor over the second stage."""
+def resistor():
+    """Nulling resistor XRZ at the top of the TRIMA spine, its upper contact on the NZ line."""
+    x, y = RES_AT
     contact = SPINE["TRIMA"]
-    place("rppd", {"w": "1u", "l": "8u"}, contact - 0.5, y)
+    place("rppd", {"w": "1u", "l": "8u"}, x, y)
     via(contact, y - 0.28, 1, 3)
+    via(contact, y + 8.28, 1, 2)
+    hwire("m2", NZ_Y, contact - 0.2, NODE_X["NZ"] + 0.2, 0.4)
 
-    # top plate (NZ) on TopMetal1, reached from the resistor through a Metal5 island
-    via(contact, y + 8.28, 1, 5)
-    square("m5", contact, y + 8.28, TV1_A + 2 * TV1_C)
-    square("topvia1", contact, y + 8.28, TV1_A)
-    square("tm1", contact, y + 8.28, TM1_A)
-    hwire("tm1", y + 8.28, contact, x + 1.0, TM1_A)
-    place("cmim", {"w": "33u", "l": "33u"}, x, y)
 
-    # bottom plate (OUT) on Metal5, from the output line
-    via(out[0], out[1], 2, 3)
-    vwire("m3", out[0], out[1], y - 1.2)
-    via(out[0], y - 1.2, 3, 5)
-    vwire("m5", out[0], y - 1.2, y, 0.6)
+def holds(x, y, nh, nodes):
+    """Hold switches XHA, XHB1 and XHB2 of 0.3/20 in rows, NH at their left ends, and the replica diode XMH2."""
+    gates = {}
+    rows = []
+    for row, gate in enumerate(("T40", "T40", "T20")):
+        device = Mos("nmosHV", 0.3, 20, 1, x, y + 1.6 * row)
+        strap = device.gate()
+        via(device.gates[0], strap, 1, 2)
+        hwire("m2", strap, device.gates[0], CONTROL_X[gate] + 0.15)
+        gates.setdefault(gate, []).append(strap)
+        rows.append(device)
+    end = rows[0].strips[1]
+
+    # NA from XHA, NB from XHB1 and XHB2
+    vwire("m1", end, y - 0.7, y + 0.3)
+    via(end, y - 0.7, 1, 2)
+    hwire("m2", y - 0.7, end - 0.2, NODE_X["NA"] + 0.15, 0.4)
+    vwire("m1", end, y + 1.6, y + 3.5)
+    via(end, y + 3.0, 1, 2)
+    hwire("m2", y + 3.0, end - 0.2, NODE_X["NB"] + 0.15, 0.4)
+    nodes.setdefault("NA", []).append(y - 0.7)
+    nodes.setdefault("NB", []).append(y + 3.0)
+
+    # NH along the left ends, from XMH1 and to the diode
+    start = rows[0].strips[0]
+    vwire("m1", start, y, y + 3.5)
+    vwire("m3", nh[0], nh[1], y + 2.5)
+    via(nh[0], y + 2.5, 2, 3)
+    hwire("m2", y + 2.5, nh[0], start)
+    via(start, y + 2.5, 1, 2)
+    diode = Mos("nmosHV", 0.32, 6, 1, x - 9.0, y)
+    diode.tie(diode.gate(), 1)
+    hwire("m1", y + 0.16, diode.strips[1], start, 0.3)
+
+    # VSS from the top of the wide drop, and a substrate tie
+    ptap(x - 14.0, y - 0.5, 2)
+    vwire("m3", VSS_DROP, y - 12.0, PART_AT[1] + 2.0)
+    via(VSS_DROP, y + 0.16, 1, 3)
+    hwire("m1", y + 0.16, VSS_DROP, diode.strips[0], 0.3)
+    return gates
+
+
+def part_switches(x, y, nodes):
+    """XSA 10/0.45, and XSB1 and XSB2 20/0.45 in series through NBM as one row of eight fingers."""
+    single = Mos("nmosHV", 10, 0.45, 2, x, y)
+    series = Mos("nmosHV", 40, 0.45, 8, x + 3.0, y)
+    ptap(x - 3.0, y, 5)
+    hwire("m2", y + 2.0, VSS_DROP, x - 2.35, 0.4)
+    via(VSS_DROP, y + 2.0, 2, 3)
+    via(x - 2.5, y + 2.0, 1, 2)
+
+    # strips NA NZ NA, and NBM NZ NBM NZ NBM NB NBM NB NBM
+    rows = {"NZ": NZ_Y, "NBM": y + 1.5, "NB": y + 2.5, "NA": y + 3.5}
+    single.join([1], rows["NZ"])
+    series.join([1, 3], rows["NZ"])
+    hwire("m2", rows["NBM"], series.strips[0] - 0.2, series.strips[8] + 0.2)
+    series.join([0, 2, 4, 6, 8], rows["NBM"])
+    hwire("m2", rows["NB"], series.strips[5] - 0.2, NODE_X["NB"] + 0.15)
+    series.join([5, 7], rows["NB"])
+    hwire("m2", rows["NA"], single.strips[0] - 0.2, NODE_X["NA"] + 0.15)
+    single.join([0, 2], rows["NA"])
+    nodes.setdefault("NA", []).append(rows["NA"])
+    nodes.setdefault("NB", []).append(rows["NB"])
+
+    # TB40 above XSA and XSB2, TB20 below XSB1
+    high = single.gate([0, 1], 1)
+    series.gate([4, 5, 6, 7], 1)
+    hwire("m1", high, single.gates[1], series.gates[4], STRAP)
+    via(series.gates[7], high, 1, 2)
+    hwire("m2", high, series.gates[7], CONTROL_X["TB40"] + 0.15)
+    low = series.gate([0, 1, 2, 3], -1)
+    via(series.gates[1], low, 1, 2)
+    hwire("m2", low, series.gates[1], CONTROL_X["TB20"] + 0.15)
+    return {"TB40": [high], "TB20": [low]}
+
+
+def controls(*groups):
+    """Gate lines of the Cc switches on Metal3, from the channel up to their Metal2 lines."""
+    heights = {}
+    for group in groups:
+        for net, ys in group.items():
+            heights.setdefault(net, []).extend(ys)
+    for net, x in CONTROL_X.items():
+        vwire("m3", x, CHANNEL[net], max(heights[net]))
+        via(x, CHANNEL[net], 3, 4)
+        for y in heights[net]:
+            via(x, y, 2, 3)
+
+
+def capacitors(out, nodes):
+    """Cc units and dummy strips in one column on a Metal5 plane at OUT, top plates strapped out to the left."""
+    x, y = CAP_AT
+    pad = NODE_X["NZ"]
+    through = x + CAP_UNIT + MIM_C + TV1_A            # TopVia1 of a dummy's plate onto the plane
+    plate = {"Z": "NZ", "A": "NA", "B": "NB"}
+    units = {}
+    for kind in reversed(CAPS):
+        height = CAP_DUMMY if kind == "d" else CAP_UNIT
+        place("cmim", {"w": f"{CAP_UNIT}u", "l": f"{height}u"}, x, y)
+        middle = y + height / 2
+        if kind == "d":
+            box("tm1", x + CAP_UNIT - 1.0, y + CAP_INSET, through + TV1_A / 2 + TV1_D, y + height - CAP_INSET)
+            square("topvia1", through, middle, TV1_A)
+        else:
+            box("tm1", pad - TM1_A / 2, middle - TM1_A / 2, x + 1.0, middle + TM1_A / 2)
+            square("topvia1", pad, middle, TV1_A)
+            square("m5", pad, middle, TV1_A + 2 * TV1_C)
+            via(pad, middle, 4, 5)
+            hwire("m4", middle, NODE_X[plate[kind]], pad)
+            units.setdefault(plate[kind], []).append(middle)
+        y += height + 2 * MIM_C
+    box("m5", x - MIM_C, CAP_AT[1] - MIM_C, through + TV1_A / 2 + TV1_C, y - MIM_C)
+    hwire("m5", out[1], out[0] - PAD / 2, x, 1.0)
+
+    # node lines up to the switches
+    for net, ys in nodes.items():
+        vwire("m4", NODE_X[net], min(units[net]), max(ys))
+        for y in ys:
+            via(NODE_X[net], y, 2, 4)
 
 
 # ----------------------------------------------------------------------------
@@ -368,9 +594,9 @@ BUS_Y = {group: ARRAY_Y - 1.2 - 0.6 * i for i, group in enumerate(GROUPS)}
 OUTPUT_Y = CASCODE_Y + 0.15            # centre of the cascode's drain strip
 
 
-def upright(x, y, l):
-    """A 1 um wide PMOS turned so that its current runs up, Activ lower left at (x, y); returns its height."""
-    place("pmosHV", {"w": "1u", "l": f"{l}u"}, x + 1.0, y, 90)
+def upright(x, y, l, kind="pmosHV", w=1):
+    """A device turned so that its current runs up, Activ lower left at (x, y); returns its height."""
+    place(kind, {"w": f"{w}u", "l": f"{l}u"}, x + w, y, 90)
     return l + 2 * (SD + SD_GAP)
 
 
@@ -517,10 +743,16 @@ def switches(tracks):
 # ----------------------------------------------------------------------------
 # core
 # ----------------------------------------------------------------------------
-box("tgo", 53.0, 4.5, 91.6, 73.9)
+box("tgo", 53.0, 4.5, 91.6, 104.5)
 channel()
-pair(*PAIR_AT, tail(*TAIL_AT))
-compensation(*CAP_AT, second_stage(*STAGE_AT, mirror(*MIRROR_AT)))
+tail_exit, tail_gates = tail(*TAIL_AT)
+pair(*PAIR_AT, tail_exit)
+mirror(*MIRROR_AT)
+nh, out = second_stage(*STAGE_AT, tail_gates)
+resistor()
+nodes = {"NZ": [NZ_Y]}
+controls(holds(*HOLD_AT, nh, nodes), part_switches(*PART_AT, nodes))
+capacitors(out, nodes)
 switches(unit_array())
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
