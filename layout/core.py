@@ -209,6 +209,7 @@ TAIL_AT   = (59.5, 5.5)                               # left tap, well in line w
 PAIR_AT   = (54.0, TAIL_AT[1] + 14.5 + NW_B1 + 0.1)   # left tap of the lower row, wells NW.b1 apart
 MIRROR_AT = (54.0, 53.0)                              # left substrate tap
 STAGE_AT  = (60.0, 62.0)                              # XM7
+DRIVER_AT = (58.0, 80.0)                              # XM6
 HOLD_AT   = (70.0, 93.0)                              # XHA
 PART_AT   = (80.0, 98.5)                              # XSA
 RES_AT    = (51.4, 90.72)                             # XRZ, top contact on the NZ line
@@ -380,16 +381,12 @@ def mirror(x, y):
 
 
 def second_stage(x, y, gates):
-    """XM7 270/1 and the replica source XMH1 in the VDD well, XM7C 270/0.5 over XM7, XM6 16/1 beside it.
-
-    Returns where NH and OUT leave it.
-    """
+    """XM7 270/1 with the replica source XMH1, and XM7C 270/0.5 over XM7, in one VDD well; returns NH and XM7C."""
     source = Mos("pmosHV", 270, 1, 20, x, y)
     replica = Mos("pmosHV", 2, 2, 1, x - 3.5, y + 11.5)
     right = source.right
     upper = y + 15.0
     cascode = Mos("pmosHV", 270, 0.5, 20, right - (SD + 20 * (0.5 + SD + 2 * SD_GAP)), upper)
-    driver = Mos("nmosHV", 16, 1, 2, x - 2.0, upper + 3.0)
 
     # well, taps and the VDD drop
     left = cascode.strips[0] - SD / 2
@@ -430,26 +427,31 @@ def second_stage(x, y, gates):
     # replica source XMH1, from the left tap to NH
     hwire("m1", y + 12.5, x - 5.1, replica.strips[0], 0.3)
     via(replica.strips[1], y + 12.5, 1, 3)
+    return (replica.strips[1], y + 12.5), cascode
 
-    # XM6, its VSS drop and a substrate tie
-    ptap(x - 4.0, upper + 3.0, 4)
-    hwire("m2", upper + 4.0, VSS_DROP - DROP_W / 2, driver.strips[2] + 0.2, 1.0)
-    driver.join([0, 2], upper + 4.0)
-    via(x - 3.5, upper + 4.0, 1, 2)
-    wide_drop(VSS_DROP, upper + 4.0, "VSS")
-    driver_strap = driver.gate()
-    via(driver.gates[0], driver_strap, 1, 2)
-    hwire("m2", driver_strap, SPINE["TRIMA"] - 0.15, driver.gates[0])
-    via(SPINE["TRIMA"], driver_strap, 2, 3)
 
-    # OUT, up to Metal5 for the capacitor column
-    out_y = upper + 7.0
-    hwire("m2", out_y, driver.strips[1] - 0.2, cascode.strips[19] + 0.2, 0.6)
-    driver.join([1], out_y)
+def driver(x, y, cascode):
+    """XM6 16/1 beside XM7C with a substrate tie and its own VSS drop; returns where OUT leaves for the capacitors."""
+    device = Mos("nmosHV", 16, 1, 2, x, y)
+    ptap(x - 2.0, y, 4)
+    hwire("m2", y + 1.0, VSS_DROP - DROP_W / 2, device.strips[2] + 0.2, 1.0)
+    device.join([0, 2], y + 1.0)
+    via(x - 1.5, y + 1.0, 1, 2)
+    wide_drop(VSS_DROP, y + 1.0, "VSS")
+
+    strap = device.gate()
+    via(device.gates[0], strap, 1, 2)
+    hwire("m2", strap, SPINE["TRIMA"] - 0.15, device.gates[0])
+    via(SPINE["TRIMA"], strap, 2, 3)
+
+    # OUT with the drains of XM7C, up to Metal5 for the capacitor column
+    out_y = y + 4.0
+    hwire("m2", out_y, device.strips[1] - 0.2, cascode.strips[19] + 0.2, 0.6)
+    device.join([1], out_y)
     cascode.join(range(1, 20, 2), out_y)
-    label("m2", "OUT", driver.strips[1] + 2.0, out_y)
+    label("m2", "OUT", device.strips[1] + 2.0, out_y)
     via(cascode.strips[15], out_y, 2, 5)
-    return (replica.strips[1], y + 12.5), (cascode.strips[15], out_y)
+    return cascode.strips[15], out_y
 
 
 def resistor():
@@ -748,7 +750,8 @@ channel()
 tail_exit, tail_gates = tail(*TAIL_AT)
 pair(*PAIR_AT, tail_exit)
 mirror(*MIRROR_AT)
-nh, out = second_stage(*STAGE_AT, tail_gates)
+nh, cascode = second_stage(*STAGE_AT, tail_gates)
+out = driver(*DRIVER_AT, cascode)
 resistor()
 nodes = {"NZ": [NZ_Y]}
 controls(holds(*HOLD_AT, nh, nodes), part_switches(*PART_AT, nodes))
