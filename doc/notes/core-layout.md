@@ -8,7 +8,7 @@ The picture above is generated from build/layout/core.gds by layout/plot.py (`ma
 
 ## 1. Floorplan
 
-A Metal4 channel runs along the bottom of the core and carries VSS, VDD, PBIAS and PCAS across it. The trim DAC stands on the channel at the left, its steering switches under the unit array. The op-amp is stacked on the channel at the right, and the nulling resistor and Miller capacitor are placed on top of it, over the second stage. TRIMA and TRIMB leave the sign switch on two short Metal4 lines and rise side by side on Metal3 between the two halves. The input pair and the mirror join both nets to this spine at their left ends, so the two run together from the sign switch to the mirror, and TRIMA goes on to the gate of XM6 and the resistor. The core measures 95.4 by 111.1 um (10599 um²).
+A Metal4 channel runs along the bottom of the core and carries VSS and VDD on lines 2 um wide, and PBIAS, PCAS, T20, T40, TB20 and TB40 on lines 0.4 um wide. Every port of the channel is labelled on its line, which runs from edge to edge, so a straight Metal4 wire reaches it from either side. The trim DAC stands on the channel at the left, its steering switches under the unit array. The op-amp is stacked on the channel in the middle, with a band of part and hold switches on top, and the Miller capacitor stands in its own column at the right. TRIMA and TRIMB leave the sign switch on two short Metal4 lines and rise side by side on Metal3 between the DAC and the op-amp. The input pair and the mirror join both nets to this spine at their left ends, and TRIMA goes on to the gate of XM6 and the nulling resistor. The core measures 122.4 by 117.5 um (14382 um²).
 
 The op-amp blocks are placed as the table below gives, from the bottom up, and the trim DAC is listed last.
 
@@ -16,14 +16,19 @@ The op-amp blocks are placed as the table below gives, from the bottom up, and t
 |---|---|---|
 | Tail | XM5 100/2, XM5C 50/1 | 8 and 4 fingers of 12.5 um in one VDD well, taps at both ends, TAIL taken out at the right |
 | Input pair | XM1, XM2 200/1 each | Two rows of four 50/1 devices (4 fingers of 12.5 um) and two dummies, in their own well at TAIL, TRIMA and TRIMB joined at the left, TAIL, INN and INP at the right |
-| Mirror load | XM3, XM4 8/1 each | One row of four 4/1 devices and two dummies between substrate taps |
-| Second stage | XM6 48/1, XM7 135/1 | 4 fingers of 12 um, and 10 fingers of 13.5 um in a VDD well, XM6's source on the mirror's VSS drop |
-| Compensation | XRZ rppd 1/8, XCC cap_cmim 33 by 33 | Resistor at the top of the TRIMA spine, capacitor over the second stage, the top plate (NZ) reached on TopMetal1 |
+| Mirror load | XM3, XM4 8/6 each | One row of six upright 4/6 devices (two of them dummies) between substrate taps, the four active gates bridged in poly across the gaps |
+| Second stage | XM7 270/1, XM7C 270/0.5, XM6 16/1, XMH1 2/2 | XM7 as 20 fingers of 13.5 um with XMH1 beside it, XM7C as 20 fingers of 13.5 um over XM7 in the same VDD well, O7 joined by three Metal3 links, XM6 as 2 fingers of 8 um at the left of XM7C |
+| Switch band | XHA, XHB1, XHB2 0.3/20, XMH2 0.32/6, XSA 10/0.45, XSB1 and XSB2 20/0.45 | The hold switches in three rows with NH along their left ends, XMH2 beside them, XSA as 2 fingers of 5 um, and XSB1 and XSB2 as one row of 8 fingers of 5 um that share NBM in the middle strip |
+| Compensation | XRZ rppd 1/8, XCF1 to XCB3 cap_cmim 13.4 by 13.4 | Resistor at the top of the TRIMA spine, its upper contact on the NZ line. Six units and two dummy strips in one column on a Metal5 plane at OUT |
 | Trim DAC | 63 units, half cell, 16 switches | 10 by 10 places of 5 by 9 um, a tap in every place, switches in one row below |
+
+The second stage's 0.6 mA has its own drops of 4 um of Metal3, VSS from XM6 at the left of the op-amp and VDD from XM7 in the gap before the capacitor column. At 88 mohm/sq they measure 1.8 and 1.4 ohm, about 1 mV, and the 2 um channel lines add 1.1 ohm from the VDD drop to the right end. The mirror takes VSS on its own drop from the middle of its source bar, so the second stage's current never flows in it. The four gate lines of the Cc switches rise on Metal3 beside the VDD drop, and NZ, NA and NB reach the capacitor column on Metal4 lines next to them.
 
 ## 2. Matching
 
-Each pattern is one table in layout/core.py. In the input pair, A is XM1 (INN) and B is XM2 (INP), and the two rows are dBAABd over dABBAd (dABBAd is the lower row), so both sides share one centroid in both directions. The mirror row is dABBAd with A the diode XM3. Every dummy has its gate, source and drain on one net (TAIL, VSS or VDD), so LVS drops it.
+Each pattern is one table in layout/core.py. In the input pair, A is XM1 (INN) and B is XM2 (INP), and the two rows are dBAABd over dABBAd (dABBAd is the lower row), so both sides share one centroid in both directions. The mirror row is dABBAd with A the diode XM3, each device upright with its source at the bottom, so the row is 33 um wide at L = 6 um. Every dummy transistor has its gate, source and drain on one net (TAIL, VSS or VDD), so LVS drops it.
+
+The capacitor column is dZZABBBd from the top, where Z is a unit on NZ (XCF1, XCF2), A on NA (XCA), B on NB (XCB1 to XCB3) and d a dummy strip. The switched nodes sit on the top plates, on TopMetal1, whose parasitic is the smaller, and OUT is the shared Metal5 plane of the bottom plates, as the schematic lists them. Every unit has the same surroundings: a MIM edge 1.2 um above and below it (a unit or a dummy strip), a TopMetal1 strap of 1.64 um leaving its left side at mid-height to a via stack at the same place, and 1.6 um of plane at its right. A dummy strip is a 13.4 by 3.32 um cmim, the narrowest one whose TopMetal1 the PCell insets by 0.4 um as in a unit, with its top plate taken to the plane through a TopVia1 beside it, so both its plates are on OUT and LVS drops it.
 
 The trim units fill an 8 by 8 array inside a ring of 36 dummy places. Every group is point-symmetric about the array's centre, and G4 and G5 are spread over the outer ring of the array. The rows of the table are given below from the top, with H the half cell.
 
@@ -44,42 +49,67 @@ Each unit is a 1/4 source over a 1/0.5 cascode, both upright, with PDAC and PCAS
 
 ## 3. Sign-off of the core
 
-The table below gives the result of `signoff run signoff/core.toml` (SIGNOFF PASS, about 5 s). The unity-gain frequency comes from benches/core_gbw.sp, which biases the core from cells/bias.spice, loads OUT with 2 pF and the feedback network in normal mode, and closes the loop at DC only.
+The table below gives the result of `signoff run signoff/core.toml` (SIGNOFF FAIL on the core_gbw row alone, 23 s). The unity-gain frequency comes from benches/core_gbw.sp, which biases the core from cells/bias.spice, loads OUT with 2 pF and the feedback network in normal mode with the whole Cc in, and closes the loop at DC only.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no violation |
-| LVS | match, 155 devices and 24 ports |
-| Extraction | C only, 817 fF of wiring |
-| Planted fault (array_unit_wrong_group) | caught by lvs |
+| LVS | match, 169 devices and 28 ports |
+| Extraction | C only, 1124 fF of wiring |
+| Planted faults (array_unit_wrong_group, trim_groups_swapped) | both caught by lvs |
+| core_gbw | missed at every corner |
 
-The unity-gain frequency of the core at each corner is given below, from the extracted layout in that run and from the schematic by `signoff sim signoff/core.toml core_gbw --corner CORNER --schematic`. The row asks for at least 48 MHz.
+The unity-gain frequency of the core at each corner is given below, from the extracted layout in that run and from the schematic by `signoff sim signoff/core.toml core_gbw --corner CORNER --schematic`. The row asks for at least 48 MHz, which the schematic misses by itself (`doc/notes/core-gbw-mirror-and-driver.md`).
 
 | Corner | Extracted (MHz) | Schematic (MHz) |
 |---|---|---|
-| tt | 81.12 | 73.61 |
-| ss_cold | 77.78 | 70.03 |
-| ff_hot | 86.06 | 78.42 |
+| tt | 45.43 | 44.65 |
+| ss_cold | 43.49 | 42.75 |
+| ff_hot | 46.93 | 46.11 |
+
+The wiring capacitance of the op-amp's inner nodes in the same extraction is given below, each the sum over every other net.
+
+| Net | Wiring (fF) |
+|---|---|
+| TRIMA | 49.0 |
+| TRIMB | 55.0 |
+| TRIMA to TRIMB | 14.0 |
+| NZ | 19.8 |
+| NA | 18.7 |
+| NB | 26.1 |
+| OUT | 55.6 |
 
 ## 4. Extracted core in the whole circuit
 
-For the runs below, signoff/bertrim.toml lists the core as a cell with its layout and C-only extraction, in place of the op-amp and trim DAC schematics. Each figure comes from one run of `signoff sim signoff/bertrim.toml BENCH --corner CORNER --samples 0` (extracted core) and of the same command with `--schematic` (the core's schematic, without wire estimates). The other blocks are schematics in both.
+For the runs below, signoff/bertrim.toml lists the core as a cell with its layout and C-only extraction, in place of the op-amp and trim DAC schematics. Each figure comes from one run at tt of `signoff sim signoff/bertrim.toml BENCH --corner tt --out build/sim_BENCH` (extracted core) and of the same command with `--schematic` (the core's schematic, without wire estimates). The other blocks are schematics in both. Noise is read at the IN pin at gain 10, worst of codes 0, +63 and -63, unless a gain is named.
 
-| Bench | Figure | Corner | Extracted | Schematic | Row |
-|---|---|---|---|---|---|
-| ac | bw_mhz | tt | 5.765 | 5.841 | at least 4 |
-| ac | bw_mhz | ss_cold | 4.947 | 4.996 | at least 4 |
-| ac | bw_mhz | ff_hot | 6.945 | 7.077 | at least 4 |
-| loop | pm_deg | tt | 86.9 | 85.5 | at least 55 |
-| loop | pm_deg | ss_cold | 87.7 | 86.3 | at least 55 |
-| loop | pm_deg | ff_hot | 85.8 | 84.1 | at least 55 |
-| rstloop | pm_deg | ff_hot | 70.3 | 60.1 | at least 45 |
-| trim | range_mv | tt | 17.00 | 17.15 | at least 15 |
-| trim | lsb_pos_mv | tt | 0.274 | 0.276 | 0.20 to 0.30 |
-| trim | lsb_neg_mv | tt | 0.270 | 0.272 | 0.20 to 0.30 |
-| calibrate | offset_mv | tt | 0.057 | 0.127 | at most 0.4 |
-| calibrate | code | tt | 32 | 32 | |
-| calibrate | cycles | tt | 132.5 | 132.5 | at most 200 |
-| calibrate | gain_db | tt | 19.975 | 19.977 | 19.8 to 20.2 |
+| Bench | Figure | Extracted | Schematic | Row |
+|---|---|---|---|---|
+| ac | bandwidth, gain 10 (MHz) | 6.472 | 6.619 | at least 4 |
+| ac | bandwidth, gain 5 (MHz) | 11.544 | 11.992 | at least 7 |
+| ac | bandwidth, gain 20 (MHz) | 8.073 | 8.403 | at least 4 |
+| ac | bandwidth, gain 40 (MHz) | 7.184 | 7.422 | at least 4 |
+| loop | phase margin, gain 10 (deg) | 79.8 | 78.5 | at least 55 |
+| loop | phase margin, gain 5 (deg) | 77.4 | 75.3 | at least 55 |
+| loop | phase margin, gain 20 (deg) | 72.6 | 71.1 | at least 55 |
+| loop | phase margin, gain 40 (deg) | 68.0 | 66.7 | at least 55 |
+| rstloop | reset follower phase margin (deg) | 83.6 | 74.1 | at least 45 |
+| rstloop | reset follower crossover (MHz) | 55.8 | 52.6 | |
+| noise | at 1 MHz (nV/rtHz) | 10.94 | 11.99 | at most 20 |
+| noise | at 1 MHz, code 0 (nV/rtHz) | 10.39 | 11.47 | |
+| noise | at 1 MHz, gain 5 (nV/rtHz) | 11.87 | 13.04 | at most 20 |
+| noise | at 1 MHz, gain 40 (nV/rtHz) | 10.15 | 11.13 | at most 20 |
+| noise | at 10 kHz (nV/rtHz) | 20.61 | 21.25 | at most 25 |
 
-One calibrate run at tt took 60.7 s with the extracted core and 40.7 s with its schematic, each run alone on this machine. The extracted core has 285 transistors against 153 in the schematic, because every finger is its own device and the 78 dummies (72 in the array ring, 6 in the pair and the mirror) stay in the netlist.
+One calibrate run with the extracted core, `signoff sim signoff/bertrim.toml calibrate --corner tt --samples 0 --out build/sim_cal`, gave the figures below. The same bench was not run on the schematic.
+
+| Figure | Extracted | Row |
+|---|---|---|
+| offset after calibration (mV) | 0.111 | at most 0.4 |
+| the same read at gain 5 (mV) | 0.122 | at most 0.4 |
+| final code | +32 | |
+| cycles from the release to done | 132.5 | at most 200 |
+| gain (dB) | 19.993 | 19.8 to 20.2 |
+| gain read at gain 5 (dB) | 13.973 | 13.779 to 14.179 |
+
+The extracted core has 328 transistors against 162 in the schematic, because every finger is its own device and the 78 dummies (72 in the array ring, 4 in the pair and 2 in the mirror) stay in the netlist, as do the two dummy capacitor strips, shorted on OUT.
