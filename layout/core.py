@@ -27,9 +27,7 @@ TV1_C  = 0.10    # TV1.c, Metal5 around TopVia1
 TV1_D  = 0.42    # TV1.d, TopMetal1 around TopVia1
 TM1_A  = 1.64    # TM1.a, TopMetal1 width
 MIM_C  = 0.60    # MIM.c, Metal5 around MIM
-MIM_E  = 0.60    # MIM.e, TopMetal1 to another MIM
 NW_B1  = 1.80    # NW.b1, PWell between wells of two nets
-NW_C1  = 0.62    # NW.c1 and NW.d1, NWell to thick-oxide Activ outside it
 PSD_C  = 0.40    # pSD.i1, pSD around a thick-oxide PMOS gate, as the PCell draws it
 
 # PCell geometry of pmosHV and nmosHV
