@@ -21,9 +21,9 @@ XM3    TRIMB  TRIMB  VSS    VSS    sg13_hv_nmos  w=8u     l=6u    as=2.72p   ad=
 XM4    TRIMA  TRIMB  VSS    VSS    sg13_hv_nmos  w=8u     l=6u    as=2.72p   ad=2.72p   ps=16.68u   pd=16.68u    ; as XM3
 
 * second stage
-XM6    OUT    TRIMA  VSS    VSS    sg13_hv_nmos  w=16u    l=1u    as=5.44p   ad=5.44p   ps=32.68u   pd=32.68u    ; load density at 12 times the current, Vgs equal to XM4's
-XM7    O7     PBIAS  VDD    VDD    sg13_hv_pmos  w=270u   l=1u    as=91.8p   ad=91.8p   ps=540.68u  pd=540.68u   ; 600 uA, gm6 1.5 mS
-XM7C   OUT    PCAS   O7     VDD    sg13_hv_pmos  w=270u   l=0.5u  as=91.8p   ad=91.8p   ps=540.68u  pd=540.68u   ; keeps OUT off PBIAS, which also sets the tail
+XM6    OUT    TRIMA  VSS    VSS    sg13_hv_nmos  w=24u    l=1u    as=8.16p   ad=8.16p   ps=48.68u   pd=48.68u    ; load density at 18 times the current, Vgs equal to XM4's
+XM7    O7     PBIAS  VDD    VDD    sg13_hv_pmos  w=405u   l=1u    as=137.7p  ad=137.7p  ps=810.68u  pd=810.68u   ; 900 uA for gm6 of 1.8 mS and core_gbw at ss_cold
+XM7C   OUT    PCAS   O7     VDD    sg13_hv_pmos  w=405u   l=0.5u  as=137.7p  ad=137.7p  ps=810.68u  pd=810.68u   ; keeps OUT off PBIAS, which also sets the tail
 
 * ----------------------------------------------------------------------------
 * compensation
