@@ -37,11 +37,24 @@ Rtb20   tb20_src tapb20 100
 Rtb40   tb40_src tapb40 100
 
 .tran 1n {tstop} 0 20n
-.csparam t40={t40} t5={t5} trail={trail} trecover={trecover} tstop={tstop}
+.csparam t40={t40} t5={t5} trail={trail} trecover={trecover} tstop={tstop} vdd={vdd}
 
 .control
-save out vcm in
+save out vcm in xdut.xamp.t40h xdut.xamp.t40hb xdut.xamp.t5h
 run
+
+* Order of the Miller capacitor's controls against the taps at the first two
+* changes: part A (on TB40) must come out after tap 40 has closed, and go in
+* before tap 5 closes. Both are read where the gates pass vdd/2.
+let half_vdd = vdd / 2
+meas tran tap40_on   when v(xdut.xamp.t40h)=$&half_vdd  rise=1
+meas tran part_out   when v(xdut.xamp.t40hb)=$&half_vdd fall=1
+meas tran part_in    when v(xdut.xamp.t40hb)=$&half_vdd rise=1
+meas tran tap5_on    when v(xdut.xamp.t5h)=$&half_vdd   rise=1
+let cc_out_lag_ns = 1e9 * (part_out - tap40_on)
+let cc_in_lead_ns = 1e9 * (tap5_on - part_in)
+echo "cc_out_lag_ns = $&cc_out_lag_ns"
+echo "cc_in_lead_ns = $&cc_in_lead_ns"
 
 * The change from the rail must start with OUT there.
 let from_rail = trecover - 0.2u

@@ -39,6 +39,7 @@ BIN_MV        = 0.02
 SPAN_MV       = 0.4
 TRIM_CODES    = [0, 1, 2, 4, 8, 16, 32, 63, -63, "half"]
 LOAD_CODE     = 32
+MILLER_UNITS  = 6          # equal cap_cmim units of Cc, all in at gain 10
 
 FIGURES = ("bw_error_pct", "residual_worst_mv", "residual_sigma_mv", "unit_sigma_pct",
            "lsb_mv", "gbw_mhz", "bw_model_mhz", "bw_transistor_mhz", "draws",
@@ -106,7 +107,7 @@ def probe_fixture(text, folder=HERE):
 
 
 def miller_devices(netlist_text):
-    """Parameters of the core's only cap_cmim and only rppd."""
+    """Parameters of the core's Miller capacitor units and its only rppd."""
     body = extract_subcircuit(netlist_text, "core")
     found = {"cap_cmim": [], "rppd": []}
     for line in body[1:-1]:
@@ -115,10 +116,11 @@ def miller_devices(netlist_text):
             if word.lower() in found and "=" not in word:
                 found[word.lower()].append(words[index:])
                 break
-    for model, devices in found.items():
-        if len(devices) != 1:
-            raise BenchError(f"the core holds {len(devices)} {model} devices, expected one")
-    return found["cap_cmim"][0], found["rppd"][0]
+    if len(found["cap_cmim"]) != MILLER_UNITS:
+        raise BenchError(f"the core holds {len(found['cap_cmim'])} cap_cmim devices, expected {MILLER_UNITS}")
+    if len(found["rppd"]) != 1:
+        raise BenchError(f"the core holds {len(found['rppd'])} rppd devices, expected one")
+    return found["cap_cmim"], found["rppd"][0]
 
 
 def unit_array(text):
@@ -230,17 +232,17 @@ def amplifier(paths, folder):
     bw_transistor = fit.bandwidth_3db(freq, out)
 
     # The inductor closes the loop at DC only, so the operating point is the
-    # closed-loop one. Copies of the Miller capacitor and nulling resistor, with
-    # the core's own parameters, give their values at the corner.
+    # closed-loop one. Copies of the Miller capacitor's units and the nulling
+    # resistor, with the core's own parameters, give their values at the corner.
     with open(paths["netlist"]) as handle:
-        capacitor, resistor = miller_devices(handle.read())
+        capacitors, resistor = miller_devices(handle.read())
     loop = "\n".join([
         "Lbreak  inn     innc    1e9",
         "Cdrive  innc    drive   1",
         "Vdrive  drive   0       dc 0 ac 1",
         "Vin     in_src  0       dc {vdd/2}",
         "Vcc     cc_top  0       dc {vdd/2} ac 1",
-        "Xcc     cc_top  0       " + " ".join(capacitor),
+    ] + [f"Xcc{unit}    cc_top  0       " + " ".join(capacitor) for unit, capacitor in enumerate(capacitors)] + [
         "Vrz     rz_top  0       dc 0 ac 1",
         "Xrz     rz_top  0 0     " + " ".join(resistor),
     ])

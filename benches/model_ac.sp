@@ -19,6 +19,7 @@ Vhalf   half    0       dc 0
 Vnorm   norm    0       dc {dvdd}
 Vshort  short   0       dc 0
 Vrst    rst     0       dc 0
+Vtap10  tap10   0       dc {dvdd}
 
 .control
 pre_osdi @OSDI@

@@ -21,10 +21,11 @@ Nshort  vcm     inn     short   0  switch
 Nrst    oa      inn     rst     0  switch
 Cinn    inn     0       0.3p
 
-* gain-10 tap, its force and sense gates on
+* gain-10 tap, its force and sense gates on TAP10, which the logic turns off
+* from the release to done
 Rf      sum     tap     20k
-Rforce  oa      tap     136
-Rsense  tap     out     270
+Nforce  oa      tap     tap10   0  force
+Nsense  tap     out     tap10   0  sense
 
 * op-amp with its trim DAC, and the comparator on its output against VCM
 Ncore   vdd 0 inp inn oa trim5 trim4 trim3 trim2 trim1 trim0 sign half  opamp
@@ -39,4 +40,6 @@ Ccmpout cmpout  0       5f
 + iunit={iunit} e5={e5} e4={e4} e3={e3} e2={e2} e1={e1} e0={e0} eh={eh}
 + vos={vos} vlogic={dvdd/2}
 .model switch bertrim_switch vlogic={dvdd/2}
+.model force bertrim_switch vlogic={dvdd/2} ron=136
+.model sense bertrim_switch vlogic={dvdd/2} ron=100
 .model comparator bertrim_cmp vos={cmp_vos}

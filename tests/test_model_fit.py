@@ -459,9 +459,15 @@ class Netlists(unittest.TestCase):
             bench.unit_array(case("trimdac.spice"))
 
     def test_miller_devices(self):
-        capacitor, resistor = bench.miller_devices(case("core_extracted.spice"))
-        self.assertEqual(capacitor, ["cap_cmim", "l=33u", "w=33u"])
+        capacitors, resistor = bench.miller_devices(case("core_extracted.spice"))
+        self.assertEqual(len(capacitors), 6)
+        self.assertEqual(capacitors[0], ["cap_cmim", "l=13.4u", "w=13.4u"])
         self.assertEqual(resistor, ["rppd", "l=8u", "w=1u", "b=0"])
+
+    def test_miller_devices_missing_unit(self):
+        text = case("core_extracted.spice").replace("X24 xopamp_nb OUT cap_cmim l=13.4u w=13.4u\n", "")
+        with self.assertRaises(bench.BenchError):
+            bench.miller_devices(text)
 
     def test_miller_devices_unique(self):
         text = case("core_extracted.spice").replace(
