@@ -207,15 +207,16 @@ TAIL_AT   = (59.5, 5.5)                               # left tap, well in line w
 PAIR_AT   = (54.0, TAIL_AT[1] + 14.5 + NW_B1 + 0.1)   # left tap of the lower row, wells NW.b1 apart
 MIRROR_AT = (54.0, 53.0)                              # left substrate tap
 STAGE_AT  = (60.0, 62.0)                              # XM7
-DRIVER_AT = (58.0, 80.0)                              # XM6
-HOLD_AT   = (70.0, 93.0)                              # XHA
-PART_AT   = (80.0, 98.5)                              # XSA
-RES_AT    = (51.4, 90.72)                             # XRZ, top contact on the NZ line
+DRIVER_AT = (58.0, 86.75)                             # XM6
+HOLD_AT   = (70.0, 106.5)                             # XHA
+PART_AT   = (80.0, 112.0)                             # XSA
+RES_AT    = (51.4, 104.22)                            # XRZ, top contact on the NZ line
 CAP_AT    = (104.6, 6.6)                              # MIM of the lower dummy strip
 
-# The second stage's 0.6 mA has its own drops of 4 um of Metal3 (88 mohm/sq,
-# 1.8 ohm for VSS and 1.4 ohm for VDD, about 1 mV), and the channel's supply
-# lines are 2 um wide (1.1 ohm from the VDD drop to the right end).
+# The second stage's 0.9 mA has its own drops, 4 um of Metal3 with Metal4 in
+# parallel above the channel (88 mohm/sq each, 1.1 ohm for VSS and 0.8 ohm for
+# VDD, under 1 mV), and the channel's supply lines are 2 um wide (1.1 ohm from
+# the VDD drop to the right end).
 DROP_W    = 4.0
 VSS_DROP  = 55.3
 VDD_DROP  = 95.6
@@ -232,10 +233,13 @@ def drop(x, y, net, lower=2):
 
 
 def wide_drop(x, y, net):
-    """Metal3 of DROP_W from a Metal2 line at height y down to a channel supply line."""
+    """Metal3 and Metal4 of DROP_W from a Metal2 line at height y down to a channel supply line."""
     left, right = x - DROP_W / 2, x + DROP_W / 2
+    above = CHANNEL["PCAS"] + 0.6                     # Metal4 clear of the channel's top line
     vwire("m3", x, CHANNEL[net] - SUPPLY_W / 2 + 0.2, y + 0.5, DROP_W)
-    via_row(left, right, y, 2, 3)
+    vwire("m4", x, above, y + 0.5, DROP_W)
+    via_row(left, right, y, 2, 4)
+    via_row(left, right, above + 0.3, 3, 4)
     for row in (-0.5, 0.0, 0.5):
         via_row(left, right, CHANNEL[net] + row, 3, 4)
 
@@ -261,6 +265,7 @@ PAIR_ROW = 15.8
 MIRROR_W, MIRROR_L = 4, 6
 MIRROR_GAP = 1.0                                      # poly contact between devices, Cnt.e to both
 MIRROR_H = MIRROR_L + 2 * (SD + SD_GAP)
+STAGE_W = 405                                         # XM7 and XM7C, 20 fingers each
 CAP_UNIT = 13.4                                       # 0.27 pF, Cc/6
 CAP_DUMMY = 3.32                                      # narrowest strip whose TopMetal1 the PCell insets as in a unit
 CAP_INSET = 0.4                                       # TopMetal1 inside the MIM, as the PCell draws it
@@ -379,37 +384,39 @@ def mirror(x, y):
 
 
 def second_stage(x, y, gates):
-    """XM7 270/1 with the replica source XMH1, and XM7C 270/0.5 over XM7, in one VDD well; returns NH and XM7C."""
-    source = Mos("pmosHV", 270, 1, 20, x, y)
-    replica = Mos("pmosHV", 2, 2, 1, x - 3.5, y + 11.5)
+    """XM7 405/1 with the replica source XMH1, and XM7C 405/0.5 over XM7, in one VDD well; returns NH and XM7C."""
+    finger = STAGE_W / 20
+    source = Mos("pmosHV", STAGE_W, 1, 20, x, y)
+    replica = Mos("pmosHV", 2, 2, 1, x - 3.5, y + finger - 2.0)
     right = source.right
-    upper = y + 15.0
-    cascode = Mos("pmosHV", 270, 0.5, 20, right - (SD + 20 * (0.5 + SD + 2 * SD_GAP)), upper)
+    upper = y + finger + 1.5
+    cascode = Mos("pmosHV", STAGE_W, 0.5, 20, right - (SD + 20 * (0.5 + SD + 2 * SD_GAP)), upper)
 
     # well, taps and the VDD drop
     left = cascode.strips[0] - SD / 2
-    well(x - 6.5, y - 1.0, right + 3.5, y + 14.5)
-    well(left - 3.5, y + 14.5, right + 3.5, upper + 14.5)
-    ntap(x - 5.5, y, 13.5)
-    ntap(right + 1.5, y, upper + 13.5 - y)
-    ntap(left - 2.5, upper + 1.5, 12)
-    hwire("m2", upper + 11.0, left - 2.15, right + 2.15, 0.4)
-    via(left - 2.0, upper + 11.0, 1, 2)
-    via(right + 2.0, upper + 11.0, 1, 2)
-    hwire("m2", y + 2.0, x - 5.15, VDD_DROP + DROP_W / 2, 1.0)
-    via(x - 5.0, y + 2.0, 1, 2)
-    via(right + 2.0, y + 2.0, 1, 2)
-    source.join(range(0, 21, 2), y + 2.0)
-    wide_drop(VDD_DROP, y + 2.0, "VDD")
+    well(x - 6.5, y - 1.0, right + 3.5, y + finger + 1.0)
+    well(left - 3.5, y + finger + 1.0, right + 3.5, upper + finger + 1.0)
+    ntap(x - 5.5, y, finger)
+    ntap(right + 1.5, y, upper + finger - y)
+    ntap(left - 2.5, upper + 1.5, finger - 1.5)
+    hwire("m2", upper + finger - 2.5, left - 2.15, right + 2.15, 0.4)
+    via(left - 2.0, upper + finger - 2.5, 1, 2)
+    via(right + 2.0, upper + finger - 2.5, 1, 2)
+    hwire("m2", y + 2.5, x - 5.15, VDD_DROP + DROP_W / 2, 2.0)
+    via(x - 5.0, y + 2.5, 1, 2)
+    via(right + 2.0, y + 2.5, 1, 2)
+    source.join(range(0, 21, 2), y + 2.5)
+    wide_drop(VDD_DROP, y + 2.5, "VDD")
 
     # O7 between the two rows
-    hwire("m2", y + 11.5, source.strips[1] - 0.2, source.strips[19] + 0.2, 0.6)
-    source.join(range(1, 20, 2), y + 11.5)
+    o7 = y + finger - 2.0
+    hwire("m2", o7, source.strips[1] - 0.2, source.strips[19] + 0.2, 0.6)
+    source.join(range(1, 20, 2), o7)
     hwire("m2", upper + 2.0, cascode.strips[0] - 0.2, cascode.strips[20] + 0.2, 0.6)
     cascode.join(range(0, 21, 2), upper + 2.0)
     for i in (2, 10, 16):
-        via(cascode.strips[i], y + 11.5, 2, 3)
-        vwire("m3", cascode.strips[i], y + 11.5, upper + 2.0)
+        via(cascode.strips[i], o7, 2, 3)
+        vwire("m3", cascode.strips[i], o7, upper + 2.0)
         via(cascode.strips[i], upper + 2.0, 2, 3)
 
     # gates on the tail's drops of PBIAS and PCAS
@@ -423,14 +430,14 @@ def second_stage(x, y, gates):
     drop(gates["PCAS"], cascode_strap + 0.7, "PCAS")
 
     # replica source XMH1, from the left tap to NH
-    hwire("m1", y + 12.5, x - 5.1, replica.strips[0], 0.3)
-    via(replica.strips[1], y + 12.5, 1, 3)
-    return (replica.strips[1], y + 12.5), cascode
+    hwire("m1", y + finger - 1.0, x - 5.1, replica.strips[0], 0.3)
+    via(replica.strips[1], y + finger - 1.0, 1, 3)
+    return (replica.strips[1], y + finger - 1.0), cascode
 
 
 def driver(x, y, cascode):
-    """XM6 16/1 beside XM7C with a substrate tie and its own VSS drop; returns where OUT leaves for the capacitors."""
-    device = Mos("nmosHV", 16, 1, 2, x, y)
+    """XM6 24/1 beside XM7C with a substrate tie and its own VSS drop; returns where OUT leaves for the capacitors."""
+    device = Mos("nmosHV", 24, 1, 2, x, y)
     ptap(x - 2.0, y, 4)
     hwire("m2", y + 1.0, VSS_DROP - DROP_W / 2, device.strips[2] + 0.2, 1.0)
     device.join([0, 2], y + 1.0)
@@ -442,8 +449,10 @@ def driver(x, y, cascode):
     hwire("m2", strap, SPINE["TRIMA"] - 0.15, device.gates[0])
     via(SPINE["TRIMA"], strap, 2, 3)
 
-    # OUT with the drains of XM7C, up to Metal5 for the capacitor column
-    out_y = y + 4.0
+    # OUT with the drains of XM7C, up to Metal5 for the capacitor column. Its
+    # Metal5 line must run between the NZ units' via pads at their mid-heights,
+    # or it shorts OUT to NZ.
+    out_y = y + 6.0
     hwire("m2", out_y, device.strips[1] - 0.2, cascode.strips[19] + 0.2, 0.6)
     device.join([1], out_y)
     cascode.join(range(1, 20, 2), out_y)
@@ -498,7 +507,7 @@ def holds(x, y, nh, nodes):
 
     # VSS from the top of the wide drop, and a substrate tie
     ptap(x - 14.0, y - 0.5, 2)
-    vwire("m3", VSS_DROP, y - 12.0, PART_AT[1] + 2.0)
+    vwire("m3", VSS_DROP, DRIVER_AT[1], PART_AT[1] + 2.0)
     via(VSS_DROP, y + 0.16, 1, 3)
     hwire("m1", y + 0.16, VSS_DROP, diode.strips[0], 0.3)
     return gates
@@ -743,7 +752,7 @@ def switches(tracks):
 # ----------------------------------------------------------------------------
 # core
 # ----------------------------------------------------------------------------
-box("tgo", 53.0, 4.5, 91.6, 104.5)
+box("tgo", 53.0, 4.5, 91.6, 118.0)
 channel()
 tail_exit, tail_gates = tail(*TAIL_AT)
 pair(*PAIR_AT, tail_exit)
