@@ -23,4 +23,16 @@ At 10 MHz the open-loop gain of the schematic at tt is 5.52, which is 55 MHz of 
 | XM6 at 32/1 um | 50.94 |
 | XM6 at 48/1 um | 54.28 |
 
-The switched Cc and the cascode change the figure by under 1 MHz. The row is a question for the schematic. A wider XM6 (architecture 12.2 tried 24/1 um) or a shorter load moves it back over 48 MHz at tt, and ss_cold, about 2 MHz lower, sets the width needed. The layout follows cells/opamp.spice as it stands, and the row stays failing until the schematic changes.
+The switched Cc and the cascode change the figure by under 1 MHz. The row is a question for the schematic. A wider XM6 (architecture 12.2 tried 24/1 um) or a shorter load moves it back over 48 MHz at tt, and ss_cold, about 2 MHz lower, sets the width needed.
+
+## Fix
+
+The load keeps L = 6 um, because its flicker noise sets the noise row at 10 kHz (architecture, section 12.2), and the second stage was raised instead. In cells/opamp.spice it runs 900 uA, with XM7 at 405/1 um and XM7C at 405/0.5 um, and XM6 at 24/1 um, at the load's current density, so that its Vgs stays equal to that of XM4. layout/core.py draws XM7 and XM7C as 20 fingers of 20.25 um each and XM6 as 2 fingers of 12 um (`doc/notes/core-layout.md`). On that layout `signoff run signoff/core.toml` gave SIGNOFF PASS, and the figures below come from that run (extracted) and from `signoff sim signoff/core.toml core_gbw --corner CORNER --schematic`.
+
+| Corner | Extracted (MHz) | Schematic (MHz) |
+|---|---|---|
+| tt | 53.26 | 51.84 |
+| ss_cold | 51.46 | 50.16 |
+| ff_hot | 54.53 | 53.01 |
+
+The worst corner, ss_cold, now clears the row by 3.5 MHz.
