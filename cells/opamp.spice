@@ -23,7 +23,14 @@ XM4    TRIMA  TRIMB  VSS    VSS    sg13_hv_nmos  w=8u     l=6u    as=2.72p   ad=
 * second stage
 XM6    OUT    TRIMA  VSS    VSS    sg13_hv_nmos  w=24u    l=1u    as=8.16p   ad=8.16p   ps=48.68u   pd=48.68u    ; load density at 18 times the current, Vgs equal to XM4's
 XM7    O7     PBIAS  VDD    VDD    sg13_hv_pmos  w=405u   l=1u    as=137.7p  ad=137.7p  ps=810.68u  pd=810.68u   ; 900 uA for gm6 of 1.8 mS and core_gbw at ss_cold
-XM7C   OUT    PCAS   O7     VDD    sg13_hv_pmos  w=405u   l=0.5u  as=137.7p  ad=137.7p  ps=810.68u  pd=810.68u   ; keeps OUT off PBIAS, which also sets the tail
+XM7C   OUT    PC7    O7     VDD    sg13_hv_pmos  w=405u   l=0.5u  as=137.7p  ad=137.7p  ps=810.68u  pd=810.68u   ; keeps OUT off PBIAS, which also sets the tail
+
+* cascode bias
+* XM7C's gate has a bias of its own. On PCAS, OUT's rail-to-rail steps in
+* the search kicked PDAC by 0.89 mV through the DAC units' cascodes.
+XMC1   PC7    PC7    VDD    VDD    sg13_hv_pmos  w=0.5u   l=3u    as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u     ; XM7 keeps 0.37 V at ss_cold, 0.15 V above saturation
+XMC2   PC7    NH     VSS    VSS    sg13_hv_nmos  w=0.32u  l=6u    as=0.11p   ad=0.11p   ps=1.32u    pd=1.32u     ; copy of XMH2, 2 uA
+XCP7   PC7    VDD                  cap_cmim      w=26u    l=26u                                                    ; 1 pF, holds PC7 against OUT's steps and its 2 MHz swing
 
 * ----------------------------------------------------------------------------
 * compensation
