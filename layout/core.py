@@ -193,7 +193,8 @@ def via_row(x1, x2, y, lower, upper):
 # TRIMB rise from the channel side by side in a spine between the DAC and the
 # op-amp. The second stage takes VSS and VDD on their own wide drops, VSS at
 # the left of the op-amp and VDD in the gap before the capacitor column,
-# beside the four gate lines of the Cc switches.
+# beside the four gate lines of the Cc switches. XM7C's bias sits in a row
+# above the switch band, and its 1 pF stands on top of the capacitor column.
 CHANNEL   = {"VSS": -2.4, "VDD": 0.0, "TRIMA": 1.6, "TRIMB": 2.4, "PBIAS": 3.2, "PCAS": 4.0,
              "TB40": -4.0, "TB20": -4.8, "T40": -5.6, "T20": -6.4}
 SUPPLY_W  = 2.0                                       # VSS and VDD lines of the channel
@@ -212,6 +213,9 @@ HOLD_AT   = (70.0, 106.5)                             # XHA
 PART_AT   = (80.0, 112.0)                             # XSA
 RES_AT    = (51.4, 104.22)                            # XRZ, top contact on the NZ line
 CAP_AT    = (104.6, 6.6)                              # MIM of the lower dummy strip
+BIAS_AT   = (61.0, 119.5)                             # XMC2, in line with XMH2 below it
+PC7_AT    = (92.7, 104.0)                             # MIM of XCP7, plate in line with the column's at the right
+PC7_PAD_X = 90.7                                      # TopVia1 of XCP7's top plate, 2 um out as in the column
 
 # The second stage's 0.9 mA has its own drops, 4 um of Metal3 with Metal4 in
 # parallel above the channel (88 mohm/sq each, 1.1 ohm for VSS and 0.8 ohm for
@@ -269,10 +273,11 @@ STAGE_W = 405                                         # XM7 and XM7C, 20 fingers
 CAP_UNIT = 13.4                                       # 0.27 pF, Cc/6
 CAP_DUMMY = 3.32                                      # narrowest strip whose TopMetal1 the PCell insets as in a unit
 CAP_INSET = 0.4                                       # TopMetal1 inside the MIM, as the PCell draws it
+PC7_CAP = 26                                          # XCP7, 1 pF
 
 
 def tail(x, y):
-    """XM5 100/2 and its cascode XM5C 50/1 in the VDD well; returns where TAIL leaves it and the gate drops."""
+    """XM5 100/2 and its cascode XM5C 50/1 in the VDD well; returns where TAIL leaves it and the PBIAS drop."""
     well(x - 1.0, y - 1.0, x + 32.1, y + 13.5)
     well_taps(x, x + 30.3, y, 12.5, y + 2.0)
     source = Mos("pmosHV", 100, 2, 8, x + 2.5, y)
@@ -292,7 +297,7 @@ def tail(x, y):
     drop(source.gates[4], y + 13.4, "PBIAS")
     cascode.tap_gate(cascode.gate(), cascode.gates[2], y + 13.4)
     drop(cascode.gates[2], y + 13.4, "PCAS")
-    return (x + 31.6, y + 10.5), {"PBIAS": source.gates[4], "PCAS": cascode.gates[2]}
+    return (x + 31.6, y + 10.5), source.gates[4]
 
 
 def pair(x, y, tail):
@@ -383,8 +388,8 @@ def mirror(x, y):
     drop(first + 3 * pitch - MIRROR_GAP / 2, y - 0.1, "VSS", 1)
 
 
-def second_stage(x, y, gates):
-    """XM7 405/1 with the replica source XMH1, and XM7C 405/0.5 over XM7, in one VDD well; returns NH and XM7C."""
+def second_stage(x, y, pbias):
+    """XM7 405/1 with the replica source XMH1, and XM7C 405/0.5 over XM7, in one VDD well; returns NH, XM7C and its gate tap."""
     finger = STAGE_W / 20
     source = Mos("pmosHV", STAGE_W, 1, 20, x, y)
     replica = Mos("pmosHV", 2, 2, 1, x - 3.5, y + finger - 2.0)
@@ -419,20 +424,20 @@ def second_stage(x, y, gates):
         vwire("m3", cascode.strips[i], o7, upper + 2.0)
         via(cascode.strips[i], upper + 2.0, 2, 3)
 
-    # gates on the tail's drops of PBIAS and PCAS
+    # XM7 on the tail's PBIAS drop, XM7C's gate up to PC7
     strap = source.gate()
     replica.gate()
     hwire("m1", strap, replica.gates[0], source.gates[0], STRAP)
-    source.tap_gate(strap, gates["PBIAS"], strap + 0.6)
-    drop(gates["PBIAS"], strap + 0.6, "PBIAS")
+    source.tap_gate(strap, pbias, strap + 0.6)
+    drop(pbias, strap + 0.6, "PBIAS")
     cascode_strap = cascode.gate()
-    cascode.tap_gate(cascode_strap, gates["PCAS"], cascode_strap + 0.7)
-    drop(gates["PCAS"], cascode_strap + 0.7, "PCAS")
+    pc7 = (cascode.gates[17], cascode_strap + 0.7)
+    cascode.tap_gate(cascode_strap, *pc7)
 
     # replica source XMH1, from the left tap to NH
     hwire("m1", y + finger - 1.0, x - 5.1, replica.strips[0], 0.3)
     via(replica.strips[1], y + finger - 1.0, 1, 3)
-    return (replica.strips[1], y + finger - 1.0), cascode
+    return (replica.strips[1], y + finger - 1.0), cascode, pc7
 
 
 def driver(x, y, cascode):
@@ -560,6 +565,13 @@ def controls(*groups):
             via(x, y, 2, 3)
 
 
+def top_strap(pad, y, edge):
+    """TopMetal1 from a MIM's left edge to a TopVia1 and Metal5 pad at x = pad."""
+    box("tm1", pad - TM1_A / 2, y - TM1_A / 2, edge + 1.0, y + TM1_A / 2)
+    square("topvia1", pad, y, TV1_A)
+    square("m5", pad, y, TV1_A + 2 * TV1_C)
+
+
 def capacitors(out, nodes):
     """Cc units and dummy strips in one column on a Metal5 plane at OUT, top plates strapped out to the left."""
     x, y = CAP_AT
@@ -575,9 +587,7 @@ def capacitors(out, nodes):
             box("tm1", x + CAP_UNIT - 1.0, y + CAP_INSET, through + TV1_A / 2 + TV1_D, y + height - CAP_INSET)
             square("topvia1", through, middle, TV1_A)
         else:
-            box("tm1", pad - TM1_A / 2, middle - TM1_A / 2, x + 1.0, middle + TM1_A / 2)
-            square("topvia1", pad, middle, TV1_A)
-            square("m5", pad, middle, TV1_A + 2 * TV1_C)
+            top_strap(pad, middle, x)
             via(pad, middle, 4, 5)
             hwire("m4", middle, NODE_X[plate[kind]], pad)
             units.setdefault(plate[kind], []).append(middle)
@@ -590,6 +600,51 @@ def capacitors(out, nodes):
         vwire("m4", NODE_X[net], min(units[net]), max(ys))
         for y in ys:
             via(NODE_X[net], y, 2, 4)
+
+
+def cascode_bias(gate, nh):
+    """XMC2 and the diode XMC1 in a row above the switch band, XCP7 on top of the capacitor column."""
+    x, y = BIAS_AT
+    line = y + 0.16                                   # PC7 on Metal2, source ties on Metal1
+
+    # XMC2 with a substrate tie, VSS up the thin drop, gate on NH
+    sink = Mos("nmosHV", 0.32, 6, 1, x, y)
+    ptap(x - 5.0, y - 0.5, 2)
+    vwire("m3", VSS_DROP, PART_AT[1] + 2.0, line)
+    via(VSS_DROP, line, 1, 3)
+    hwire("m1", line, VSS_DROP, sink.strips[0], 0.3)
+    strap = sink.gate()
+    sink.tap_gate(strap, sink.gates[0], strap + 0.7)
+    hwire("m2", strap + 0.7, nh[0], sink.gates[0])
+    via(nh[0], strap + 0.7, 2, 3)
+    vwire("m3", nh[0], nh[1], strap + 0.7)
+
+    # XMC1 in its own well with a tap
+    tap = x + 9.0
+    diode = Mos("pmosHV", 0.5, 3, 1, tap + 2.5, y)
+    well(tap - 1.0, y - 1.5, diode.right + 1.0, y + 3.5)
+    ntap(tap, y - 0.5, 3)
+    diode.tie(diode.gate(), 1)
+    hwire("m1", line, tap + 0.5, diode.strips[0], 0.3)
+
+    # PC7 from both drains to XM7C's gate and the top plate
+    hwire("m2", line, sink.strips[1] - 0.2, PC7_PAD_X + 0.2)
+    via(sink.strips[1], line, 1, 2)
+    via(diode.strips[1], line, 1, 2)
+    via(gate[0], gate[1], 2, 3)
+    vwire("m3", gate[0], gate[1], line)
+    via(gate[0], line, 2, 3)
+    cx, cy = PC7_AT
+    place("cmim", {"w": f"{PC7_CAP}u", "l": f"{PC7_CAP}u"}, cx, cy)
+    top_strap(PC7_PAD_X, line, cx)
+    via(PC7_PAD_X, line, 2, 5)
+
+    # bottom plate on VDD, from the top of the second stage's drop and down to the tap
+    vwire("m4", VDD_DROP, STAGE_AT[1] + 2.5, cy, 1.0)
+    via(VDD_DROP, cy - MIM_C / 2, 4, 5)
+    hwire("m2", y + 2.0, tap + 0.3, cx - MIM_C / 2 + 0.2, 0.4)
+    via(tap + 0.5, y + 2.0, 1, 2)
+    via(cx - MIM_C / 2, y + 2.0, 2, 5)
 
 
 # ----------------------------------------------------------------------------
@@ -752,17 +807,18 @@ def switches(tracks):
 # ----------------------------------------------------------------------------
 # core
 # ----------------------------------------------------------------------------
-box("tgo", 53.0, 4.5, 91.6, 118.0)
+box("tgo", 53.0, 4.5, 91.6, BIAS_AT[1] + 3.5)
 channel()
-tail_exit, tail_gates = tail(*TAIL_AT)
+tail_exit, pbias = tail(*TAIL_AT)
 pair(*PAIR_AT, tail_exit)
 mirror(*MIRROR_AT)
-nh, cascode = second_stage(*STAGE_AT, tail_gates)
+nh, cascode, pc7 = second_stage(*STAGE_AT, pbias)
 out = driver(*DRIVER_AT, cascode)
 resistor()
 nodes = {"NZ": [NZ_Y]}
 controls(holds(*HOLD_AT, nh, nodes), part_switches(*PART_AT, nodes))
 capacitors(out, nodes)
+cascode_bias(pc7, nh)
 switches(unit_array())
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
