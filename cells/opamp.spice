@@ -28,8 +28,8 @@ XM7C   OUT    PC7    O7     VDD    sg13_hv_pmos  w=405u   l=0.5u  as=137.7p  ad=
 * cascode bias
 * XM7C's gate has a bias of its own. On PCAS, OUT's rail-to-rail steps in
 * the search kicked PDAC by 0.89 mV through the DAC units' cascodes.
-XMC1   PC7    PC7    VDD    VDD    sg13_hv_pmos  w=0.5u   l=3u    as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u     ; XM7 keeps 0.37 V at ss_cold, 0.15 V above saturation
-XMC2   PC7    NH     VSS    VSS    sg13_hv_nmos  w=0.32u  l=6u    as=0.11p   ad=0.11p   ps=1.32u    pd=1.32u     ; copy of XMH2, 2 uA
+XMC1   PC7    PC7    VDD    VDD    sg13_hv_pmos  w=2.5u   l=3u    as=0.85p   ad=0.85p   ps=5.68u    pd=5.68u     ; XM7 keeps 0.37 V at ss_cold, 0.15 V above saturation
+XMC2   PC7    NH     VSS    VSS    sg13_hv_nmos  w=1.6u   l=6u    as=0.54p   ad=0.54p   ps=4.48u    pd=4.48u     ; five XMH2 units, 10 uA, so PC7 settles from the supply ramp well before the release
 XCP7   PC7    VDD                  cap_cmim      w=26u    l=26u                                                    ; 1 pF, holds PC7 against OUT's steps and its 2 MHz swing
 
 * ----------------------------------------------------------------------------

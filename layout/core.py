@@ -603,12 +603,12 @@ def capacitors(out, nodes):
 
 
 def cascode_bias(gate, nh):
-    """XMC2 and the diode XMC1 in a row above the switch band, XCP7 on top of the capacitor column."""
+    """XMC2 (1.6/6) and the diode XMC1 (2.5/3) in a row above the switch band, XCP7 on top of the capacitor column."""
     x, y = BIAS_AT
     line = y + 0.16                                   # PC7 on Metal2, source ties on Metal1
 
     # XMC2 with a substrate tie, VSS up the thin drop, gate on NH
-    sink = Mos("nmosHV", 0.32, 6, 1, x, y)
+    sink = Mos("nmosHV", 1.6, 6, 1, x, y)
     ptap(x - 5.0, y - 0.5, 2)
     vwire("m3", VSS_DROP, PART_AT[1] + 2.0, line)
     via(VSS_DROP, line, 1, 3)
@@ -621,7 +621,7 @@ def cascode_bias(gate, nh):
 
     # XMC1 in its own well with a tap
     tap = x + 9.0
-    diode = Mos("pmosHV", 0.5, 3, 1, tap + 2.5, y)
+    diode = Mos("pmosHV", 2.5, 3, 1, tap + 2.5, y)
     well(tap - 1.0, y - 1.5, diode.right + 1.0, y + 3.5)
     ntap(tap, y - 0.5, 3)
     diode.tie(diode.gate(), 1)
