@@ -4,6 +4,11 @@
 .include fixture_inp.spice
 .include cosim.spice
 
+* A relative tolerance of 3e-3 gave the same final codes and offsets within
+* 0.4 uV as the configuration's 1e-4 at all three corners, in half the time.
+* 1e-2 lost the time step at tt.
+.option reltol=3e-3
+
 * ----------------------------------------------------------------------------
 * timing
 * ----------------------------------------------------------------------------

@@ -9,6 +9,10 @@ bertrim handover -- decision sequence of one calibration step against the closed
 * saves about 0.9 s per point.
 .option noopiter
 
+* A relative tolerance of 3e-3 gave the same flip points as 1e-4 at all three
+* corners, in two thirds of the time.
+.option reltol=3e-3
+
 * source EMF at VCM
 Vin      in_src   0        dc {vdd/2+vcm_shift}
 

@@ -6,6 +6,9 @@ bertrim idle -- supply current in normal mode
 .include controls.spice
 .include taps.spice
 
+* A relative tolerance of 3e-3 gave the same current and output as 1e-4.
+.option reltol=3e-3
+
 Vin     in_src   0  dc {vdd/2+vcm_shift}
 
 .control

@@ -107,14 +107,20 @@ def probe_fixture(text, folder=HERE):
 
 
 def miller_devices(netlist_text):
-    """Parameters of the core's Miller capacitor units and its only rppd."""
+    """Parameters of the core's Miller capacitor units and its only rppd.
+
+    A Miller unit is a cap_cmim with one plate on OUT. The layout's dummy
+    strips have both plates on OUT, and the cascode bias's capacitor none.
+    """
     body = extract_subcircuit(netlist_text, "core")
     found = {"cap_cmim": [], "rppd": []}
     for line in body[1:-1]:
         words = line.split()
         for index, word in enumerate(words):
             if word.lower() in found and "=" not in word:
-                found[word.lower()].append(words[index:])
+                plates = [node.upper() for node in words[1:3]]
+                if word.lower() == "rppd" or plates.count("OUT") == 1:
+                    found[word.lower()].append(words[index:])
                 break
     if len(found["cap_cmim"]) != MILLER_UNITS:
         raise BenchError(f"the core holds {len(found['cap_cmim'])} cap_cmim devices, expected {MILLER_UNITS}")

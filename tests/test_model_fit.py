@@ -471,7 +471,7 @@ class Netlists(unittest.TestCase):
 
     def test_miller_devices_unique(self):
         text = case("core_extracted.spice").replace(
-            "Cw0 B0 B1", "X20 a b cap_cmim l=1u w=1u\nCw0 B0 B1")
+            "Cw0 B0 B1", "X20 a OUT cap_cmim l=1u w=1u\nCw0 B0 B1")
         with self.assertRaises(bench.BenchError):
             bench.miller_devices(text)
 

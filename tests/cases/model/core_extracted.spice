@@ -8,6 +8,8 @@ X21 xopamp_na OUT cap_cmim l=13.4u w=13.4u
 X22 xopamp_nb OUT cap_cmim l=13.4u w=13.4u
 X23 xopamp_nb OUT cap_cmim l=13.4u w=13.4u
 X24 xopamp_nb OUT cap_cmim l=13.4u w=13.4u
+X25 OUT OUT cap_cmim l=3.32u w=13.4u
+X26 xopamp_pc7 VDD cap_cmim l=26u w=26u
 X219 xopamp_nz trima VSS rppd l=8u w=1u b=0
 Cw0 B0 B1 1.064e-17
 .ends core
