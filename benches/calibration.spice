@@ -4,10 +4,10 @@
 .include fixture_inp.spice
 .include cosim.spice
 
-* A relative tolerance of 3e-3 gave the same final codes and offsets within
-* 0.4 uV as the configuration's 1e-4 at all three corners, in half the time.
-* 1e-2 lost the time step at tt.
-.option reltol=3e-3
+* A relative tolerance of 1e-3 gave the same final codes and offsets within
+* 0.4 uV as the configuration's 1e-4 at all three corners, in two thirds of
+* the time. 3e-3 lost the time step in one mismatch sample at tt.
+.option reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * timing
