@@ -42,7 +42,7 @@ below.
 | array_unit_group3_as_group4 | model_residual | trim | passes (carry step 0.0006 LSB), 53.2 s | model_residual |
 | array_unit_group3_as_group4 | | handover | passes (0.0156 LSB), 87.4 s | |
 | array_unit_group3_as_group4 | | calibrate | passes (code 32, 0.127753 mV), 232.2 s | |
-| gain10_tap_after_9_units | gain_x10 | gainstep | fails (gain 10 settles at 19.046 dB), 26.3 s | gain_change |
+| gain10_tap_after_9_units | gain_x10 | gainstep | the bench stops with an error (gain 10 settles at 19.046 dB), 26.3 s | gain_x10 |
 
 The two entries on trim_groups_swapped.patch change cells/trimdac.spice,
 which no whole-circuit run simulates since the core comes from its extracted
@@ -51,9 +51,13 @@ signoff/pending, and each now reruns one logic run of about 25 s in place of
 one calibrate run and 24 trim runs. The logic bench is the cheapest one-run
 row by a small margin, and it builds no extracted core.
 
-The gain-10 tap fault is caught by the GAIN-change bench, which now checks
-the gain that each segment settles to and stops with an error outside the
-row's window, so gain_change fails at one corner in place of three ac runs.
+The gain-10 tap fault stays on gain_x10. The GAIN-change bench does stop on
+it, because it checks the gain that each segment settles to against the
+row's window, but a bench that stops prints no figure, and signoff counts a
+fault as caught only where a row goes from a met figure to a missed one. The
+CI run of 661f74a listed it as not caught ("no item of spec:gain_change went
+from pass to fail") with the bench's error, so the fault was aimed back at
+the three ac runs.
 The swapped comparator inputs also fail the hand-over row, but at three
 corners that costs more than the one calibrate run. The unit typed into the
 wrong group leaves codes 31 and 32 and the nominal null alone, so only the
