@@ -363,3 +363,158 @@ rows that will cover them stand in ``signoff/pending``.
      - The plan states 2500 um2 for the switches and string, 12000 um2 for
        the servo and about 36000 um2 for the top level.
      - Not drawn. Pending items layout_switches, layout_servo and layout_top.
+
+6. Review of the built gain mode and of the radar-band plan
+===========================================================
+
+The built gain mode was read by a designer who had no part in it, with short
+runs of edited copies of the thd and ac decks and a .noise run split by
+device, and section 12 of the plan, which answers it, was then read again
+before design work. The failing cases below are those of the review. The last
+column names the row or run that covers each, and the figures come from the
+CI run named in the README unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - With the fixed Cc of 1.64 pF the closed-loop bandwidth at gain 40 was
+       1.45 MHz at ss_cold, and THD at 2 MHz and 1 Vpp -52.8 dBc at tt.
+     - serious
+     - Cc is six units of Cc/6. Gains 5 and 10 use all six, gain 20 three
+       and gain 40 two, and every tap off (the search) leaves all six in
+       (R5.1).
+     - Rows bandwidth_x20 and bandwidth_x40 (raised to 4 MHz),
+       phase_margin_x5 to phase_margin_x40, thd_x5 and thd_x40. thd_x40 is
+       not met and stands in ``signoff/pending`` with three attempts
+       (``doc/notes/amp-thd-gain40.md``).
+   * - DR14
+     - The Kelvin sense switch left about 270 ohm outside the loop, and the
+       gain into 10 kohm fell by 0.25 dB at gain 5 and 0.36 dB at gain 40.
+     - serious
+     - Sense switches of 22/0.45 um NMOS and 110/0.45 um PMOS, about
+       100 ohm (R5.4).
+     - Rows gain_x5_load to gain_x40_load (20 kohm and 2 pF to vdd/2) at
+       every corner. The ac bench prints the output resistance and the gain
+       into 10 kohm at every gain.
+   * - DR15
+     - The mirror load's flicker noise gave 57 of the 60 nV/rtHz at 10 kHz
+       at tt.
+     - serious
+     - Load 8/6 um at the same current, XM6 at the load's Vgs (R5.2).
+     - Row noise_10k (25 nV/rtHz at gain 10, worst of codes 0 and +-63) at
+       every corner, and the 1 MHz noise rows.
+   * - DR16
+     - A GAIN change during the search reached the taps, and the gain-5
+       offset row could pass with GAIN never switched.
+     - minor
+     - Every tap is off from the release to done. The calibrate bench stops
+       unless the gain read at gain 5 lies in its row's window, and the
+       GAIN-change bench checks each settled gain and a change from the rail
+       (R5.3, R5.5).
+     - Row offset_cal_gain_change (calgain bench, GAIN at 01, 11 and 01
+       during the search) at every corner. Logic-bench cases
+       taps_in_reset, gain_in_search and gain_in_reset_pulse, and the reset
+       test's GAIN changes in reset, in the search and after done.
+   * - DR17
+     - A wider load (16/4 um) with XM6 at its density would raise TRIMA's
+       capacitance to about 1.6 pF and leave the reset follower 10 to 25
+       degrees of margin.
+     - serious
+     - The load keeps its width and takes a longer L. reset_loop is judged
+       with every tap off and all of Cc, the state of the search.
+     - Row reset_loop at every corner.
+   * - DR18
+     - The loop itself leaves about 145 ohm at the tap at gain 40, so no
+       sense switch reaches 100 ohm at OUT there.
+     - serious
+     - Sense switches of about 100 ohm and gain rows into 20 kohm. A
+       cascoded first stage, which would reach 10 kohm, is not part of this
+       design.
+     - As DR14.
+   * - DR20
+     - On the slower of two machines the 27 calibrate runs alone took
+       115 minutes of CPU, over CI's 100-minute cap.
+     - serious
+     - Faults at the shortest row that still catches them, the listed misses
+       at one logic run, a hand-over bisection that stops at 1/64 LSB and
+       reports the upper end of its interval, and a looser relative
+       tolerance in the benches whose figures stayed the same at every
+       corner (R5.6).
+     - The README's run times: CPU time of CI, the time of each stage, and
+       one calibrate run at tt alone on the same machine.
+
+7. Repairs of the radar-band gain mode
+======================================
+
+The repairs below carry out section 12 of the plan. Each names the runs that
+show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - DR13.
+     - serious
+     - Six Cc units, two fixed on NZ, one behind an NMOS switch on TB40 and
+       three behind two in series on TB20 and TB40, so every control comes
+       from the tap shifters and every tap off puts all six in. An open
+       part's plate is held at a replica of TRIMA's level through a
+       0.3/20 um switch. The second stage runs 900 uA with XM6 at 24/1 um,
+       and a PMOS cascode on a bias of its own (PC7, 1 pF to VDD) keeps OUT
+       off PBIAS. The core is redrawn.
+     - SIGNOFF PASS of ``signoff/core.toml`` (DRC, LVS, extraction,
+       core_gbw at every corner, both layout faults caught), the bandwidth,
+       phase-margin and THD rows. The GAIN-change bench prints the order of
+       part A's control against the taps (``doc/notes/amp-cc-control-order.md``):
+       a part comes out after the higher gain's tap has closed, but goes in
+       at the same edge as the lower gain's tap, 0.8 ns late at tt.
+   * - R5.2
+     - DR15, DR17.
+     - serious
+     - Load 8/6 um. TRIMA rises by about 0.48 V at tt, inside the trim
+       units' headroom.
+     - Row noise_10k, reset_loop, and the trim rows at every corner. ``make
+       crossed`` reran the trim range at the six crossed corners at 3.0 V.
+   * - R5.3
+     - DR16.
+     - minor
+     - ``mode_ctrl`` gates the decoded taps with S_norm, a register that is
+       open from the clock edge after the release to done.
+     - Row logic_bench (cases above) and logic_reset, row
+       offset_cal_gain_change.
+   * - R5.4
+     - DR14, DR18.
+     - serious
+     - Sense switches of about 100 ohm. Their capacitance sits on the
+       phase-margin rows, which hold at every gain.
+     - Rows gain_x5_load to gain_x40_load. The datasheet gives the output
+       resistance at every gain and the gain into 10 kohm.
+   * - R5.5
+     - DR16.
+     - minor
+     - The calibrate bench stops unless gain_cal_x5_db lies within 13.779
+       to 14.179 dB. The GAIN-change bench checks every settled gain against
+       its row's window and adds a change from OUT at the low rail.
+     - Rows offset_cal_x5, offset_cal_x5_mismatch and gain_change. The
+       gain-10 tap fault is now caught by gain_change.
+   * - R5.6
+     - DR20.
+     - serious
+     - As DR20. The relative tolerance is 1e-3 in the calibrate and calgain
+       benches and 3e-3 in the hand-over and idle benches, each after the
+       same figures at 1e-4 at every corner. 3e-3 lost the time step in one
+       calibrate sample at tt, and 1e-2 in the nominal run.
+     - The README's run times.

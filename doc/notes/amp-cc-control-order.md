@@ -7,12 +7,13 @@ tt`): cc_out_lag_ns is the time from tap 40 closing to part A opening on the
 change from gain 10 to 40, and cc_in_lead_ns the time from part A closing to
 tap 5 closing on the change from gain 40 to 5.
 
-On the schematic they read 0.81 ns and -0.57 ns. A part comes out after the
+On the schematic of the 600 uA stage they read 0.81 ns and -0.57 ns, and in
+the CI run of a3e4664 (extracted core) 0.68 ns and -0.79 ns. A part comes out after the
 higher gain's tap has closed, because the shifter's complement output falls
 only after its latch has flipped through the weak cross-coupled PMOS. A part
 goes in at the same edge that closes the lower gain's tap, through equal
 shifter paths, and TB40 carries the larger gate load of tap 40's PMOS halves,
-so it arrives 0.57 ns late. The gain-5 loop with Cc/3 cannot respond within
+so it arrives about 0.8 ns late. The gain-5 loop with Cc/3 cannot respond within
 that time (its crossover lies above 10 MHz, a period of tens of
 nanoseconds), and the GAIN-change bench settles without ringing, but the
 insertion is not make-before-break in the strict sense. A strict order needs

@@ -27,8 +27,20 @@ to the IN pin, which sits behind the 200 ohm source and the 2 kohm input unit
 
 ## Fix
 
-The longer load of architecture, section 12.2, is not in this circuit yet,
-so noise_10k is listed in signoff/pending.
+The load now keeps its 8 um width at L = 6 um (architecture, section 12.2),
+which cuts its flicker noise, a function of I/L^2 at a fixed current, by 36
+in power. XM6 follows at the load's Vgs. A trial at L = 4 um left 27.5 nV/rtHz
+at ff_hot on the schematic, and the pair's own flicker noise then makes up
+most of the figure. In the CI run of a3e4664 (extracted core) the bench
+reads the figures below, in nV/rtHz at the IN pin.
+
+| Corner | 10 kHz, code 0 | 10 kHz, code +63 | 10 kHz, code -63 | 1 MHz, worst |
+|---|---|---|---|---|
+| tt | 19.67 | 20.60 | 20.61 | 10.93 |
+| ss_cold | 17.40 | 18.64 | 18.65 | 10.12 |
+| ff_hot | 22.91 | 23.58 | 23.58 | 12.06 |
+
+noise_10k is met at every corner, with 1.4 nV/rtHz to spare at ff_hot.
 
 ## Sweep of the bench
 

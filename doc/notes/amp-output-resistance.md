@@ -50,8 +50,18 @@ ss_cold (19.804 dB against 19.8).
 
 ## Fix
 
-The sense switches are to be widened to at most about 100 ohm (architecture,
-section 12.4). Until that circuit is in, gain_x40_load is listed in
-signoff/pending. Into 10 kohm, gain 40 would need a sense switch of almost
-zero ohm at ff_hot, because the loop's own resistance stays (design review
-DR18), so the rows are judged into 20 kohm.
+The sense switches are now 22/0.45 um NMOS and 110/0.45 um PMOS, about
+100 ohm (architecture, section 12.4). The CI run of a3e4664 (extracted core)
+gives the output resistance at 10 kHz and the gains below. Into 10 kohm,
+gain 40 still cannot reach its window at every corner, because the loop's
+own resistance stays (design review DR18), so the rows are judged into
+20 kohm.
+
+| Gain | Output resistance, tt / ss_cold / ff_hot (ohm) | Into 20 kohm and 2 pF, worst (dB) | Into 10 kohm, computed, worst (dB) |
+|---|---|---|---|
+| 5 | 103.9 / 143.4 / 96.6 | 13.913 | 13.852 |
+| 10 | 107.5 / 146.7 / 102.0 | 19.932 | 19.869 |
+| 20 | 114.8 / 153.3 / 112.7 | 25.949 | 25.883 |
+| 40 | 129.4 / 166.4 / 134.1 | 31.961 | 31.890 |
+
+Every gain_xN_load row is met at every corner.

@@ -47,10 +47,16 @@ table shows.
 
 ## Fix and what is left
 
-XM7 is cascoded by XM7C (270/0.5 um, gate on PCAS), which keeps OUT off
-PBIAS and costs no area of capacitor. The open parts' hold switches are
-0.3/20 um. A capacitor on PBIAS large enough to go further (10 pF, about
-6700 um2) is out of proportion to the core, and it left HD3 at -62 dBc in any
-case. thd_x40 stays in signoff/pending with its best figure, after the three
+XM7 is cascoded by XM7C (405/0.5 um once the stage ran 900 uA). On PCAS the
+cascode's gate coupled the search's output steps into the DAC units'
+cascodes and moved PDAC by 0.89 mV at the hand-over (calibrate bench at tt),
+so it has a bias of its own, PC7, with 1 pF to VDD, which took PDAC's error
+back to 15 uV on the schematic. The open parts' hold switches are 0.3/20 um.
+A capacitor on PBIAS large enough to go further (10 pF, about 6700 um2) is
+out of proportion to the core, and it left HD3 at -62 dBc in any case.
+
+The thd bench gives -51.72 dBc at gain 40 and 2 MHz in the CI run of a3e4664
+(extracted core), with -63.37 dBc at gain 10 and -67.45 dBc at gain 5, both
+at 1 MHz. thd_x40 stays in signoff/pending with that figure, after the three
 attempts recorded here (switched Cc, cascoded output source, PBIAS
 decoupling).

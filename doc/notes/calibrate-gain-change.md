@@ -41,6 +41,11 @@ LSB, so the row cannot show it. The logic that turns every tap off from the
 release to done (architecture, section 12.3) removes the path, and the bench
 then runs the search with the taps off throughout.
 
+With that logic, the switched Miller capacitor and the redrawn core, the CI
+run of a3e4664 (extracted core) gives the calgain run the calibrate run's
+code and offset at every corner: +32 and 0.109968 mV at tt, -31 and
+0.096148 mV at ss_cold, +32 and 0.123252 mV at ff_hot.
+
 ## Gain read at gain 5
 
 The calibrate bench printed gain_cal_x5_db without judging it, so

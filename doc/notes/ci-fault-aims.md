@@ -58,6 +58,7 @@ fault as caught only where a row goes from a met figure to a missed one. The
 CI run of 661f74a listed it as not caught ("no item of spec:gain_change went
 from pass to fail") with the bench's error, so the fault was aimed back at
 the three ac runs.
+
 The swapped comparator inputs also fail the hand-over row, but at three
 corners that costs more than the one calibrate run. The unit typed into the
 wrong group leaves codes 31 and 32 and the nominal null alone, so only the
