@@ -487,7 +487,9 @@ show it.
      - Load 8/6 um. TRIMA rises by about 0.48 V at tt, inside the trim
        units' headroom.
      - Row noise_10k, reset_loop, and the trim rows at every corner. ``make
-       crossed`` reran the trim range at the six crossed corners at 3.0 V.
+       crossed`` on the tree of 9f7785d reran the trim range at the six
+       crossed corners at 3.0 V: at least 15.75 mV (ff_hot_wcs), SIGNOFF
+       PASS.
    * - R5.3
      - DR16.
      - minor
@@ -509,7 +511,9 @@ show it.
        to 14.179 dB. The GAIN-change bench checks every settled gain against
        its row's window and adds a change from OUT at the low rail.
      - Rows offset_cal_x5, offset_cal_x5_mismatch and gain_change. The
-       gain-10 tap fault is now caught by gain_change.
+       gain-10 tap fault stays aimed at gain_x10, because the GAIN-change
+       bench stops with an error and leaves no figure
+       (``doc/notes/ci-fault-aims.md``).
    * - R5.6
      - DR20.
      - serious
@@ -517,4 +521,6 @@ show it.
        benches and 3e-3 in the hand-over and idle benches, each after the
        same figures at 1e-4 at every corner. 3e-3 lost the time step in one
        calibrate sample at tt, and 1e-2 in the nominal run.
-     - The README's run times.
+     - The README's run times. CI's CPU time stays at about twice the aim
+       and is listed in ``signoff/pending`` with the attempts of
+       ``doc/notes/ci-cpu-time.md``.

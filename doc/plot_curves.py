@@ -109,21 +109,25 @@ def save(figure, name, title):
 def plot_calibration(test_offset_mv=5.0):
     deck = bench_deck("calibrate")
     control = f"""
-save out vcm done sign trim5 trim4 trim3 trim2 trim1 trim0
+save out xdut.oa vcm done sign trim5 trim4 trim3 trim2 trim1 trim0
 alter vinp dc = {test_offset_mv * 1e-3}
 run
 let magnitude = 32*(v(trim5) gt {THRESHOLD}) + 16*(v(trim4) gt {THRESHOLD}) + 8*(v(trim3) gt {THRESHOLD}) + 4*(v(trim2) gt {THRESHOLD}) + 2*(v(trim1) gt {THRESHOLD}) + (v(trim0) gt {THRESHOLD})
 let code = magnitude * (2*(v(sign) gt {THRESHOLD}) - 1)
 let swing = v(out) - v(vcm)
-wrdata calibration.dat swing code v(done)
+let oa_swing = v(xdut.oa) - v(vcm)
+wrdata calibration.dat swing oa_swing code v(done)
 """
     folder, _ = rerun(deck, "plot_calibration", control)
-    time, swing, code, done = read_columns(os.path.join(folder, "calibration.dat"), 3)
+    time, swing, oa_swing, code, done = read_columns(os.path.join(folder, "calibration.dat"), 4)
     time_us = [t * 1e6 for t in time]
 
+    # every tap is off from the release to done, so OUT holds and OA carries the search
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.plot(time_us, swing, linewidth=0.7)
-    upper.set_ylabel("OUT - VCM (V)")
+    upper.plot(time_us, oa_swing, linewidth=0.5, color="tab:orange", label="OA")
+    upper.plot(time_us, swing, linewidth=0.9, color="tab:blue", label="OUT")
+    upper.set_ylabel("node - VCM (V)")
+    upper.legend(loc="lower right", fontsize=7)
     upper.grid(True, linewidth=0.3)
     lower.step(time_us, code, where="post", linewidth=0.9, label="signed code")
     lower.plot(time_us, [THRESHOLD * 10 * (d > THRESHOLD) for d in done], linewidth=0.7, label="done")

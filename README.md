@@ -4,7 +4,8 @@ bertrim is a self-calibrating baseband amplifier for the receive channel of a
 60 or 122 GHz FMCW radar transceiver in IHP SG13G2 on a 3.3 V supply. It
 amplifies the mixer's beat signal by -5, -10, -20 or -40 (14 to 32 dB), set
 by two logic pins, through an inverting string of rppd units around a
-two-stage Miller op-amp. Gain 10 is the specification's setting. At start-up
+two-stage Miller op-amp whose compensation capacitor is switched with the
+gain. Gain 10 is the specification's setting. At start-up
 it removes its own input offset by a successive-approximation search of a
 7-bit sign-magnitude trim code, with the open-loop op-amp serving as the
 comparator's preamplifier, so that the input offset after calibration stays
@@ -65,38 +66,48 @@ other tools, the flow scripts and the kit are present, and runs `make test`.
 
 ### 3.1 Main rows
 
-The figures below come from the CI run of commit 96feab8 (`.ci/run` on a
+The figures below come from the CI run of commit a3e4664 (`.ci/run` on a
 clean clone with an empty HOME, 2026-12-20, 8 cores). In it
 `signoff/core.toml` gave SIGNOFF PASS, and `signoff/bertrim.toml` gave
-SIGNOFF OPEN with every row met and only the two planted-fault misses of the
-pending list open. Every whole-circuit run takes the core from its extracted
-layout (C only), with the other blocks as schematics. Each figure is the worst
-over the three corners and, where the row asks for them, over 8 fixed-seed
-mismatch samples per corner. The datasheet gives minimum, typical and maximum
-for every row.
+SIGNOFF OPEN with 49 of 50 rows met. The open items were thd_x40 and the two
+planted-fault misses, all three on the pending list. Every whole-circuit run
+takes the core from its extracted layout (C only), with the other blocks as
+schematics. Each figure is the worst over the three corners and, where the
+row asks for them, over 8 fixed-seed mismatch samples per corner. The
+datasheet gives minimum, typical and maximum for every row.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| offset_cal_mismatch, offset after calibration | at most 0.4 mV | 0.163 mV (ss_cold sample 4) | extraction |
-| offset_cal_x5_mismatch, the same read at gain 5 | at most 0.4 mV | 0.179 mV (ss_cold sample 4) | extraction |
-| cal_cycles | at most 200 | 132.5 (tt) | extraction |
-| gain_x5, gain from the IN pin | 13.98 dB +-0.2 | 13.950 to 13.959 dB | extraction |
-| gain_x10, gain from the IN pin | 20 dB +-0.2 | 19.970 to 19.978 dB | extraction |
-| gain_x20, gain from the IN pin | 26.02 dB +-0.2 | 25.984 to 25.995 dB | extraction |
-| gain_x40, gain from the IN pin | 32.04 dB +-0.2 | 31.991 to 32.005 dB | extraction |
-| bandwidth, gain 10 | at least 4 MHz | 5.104 MHz (ss_cold) | extraction |
-| bandwidth_x5 | at least 7 MHz | 8.86 MHz (ss_cold) | extraction |
-| bandwidth_x20 | at least 2 MHz | 2.77 MHz (ss_cold) | extraction |
-| bandwidth_x40 | at least 1 MHz | 1.449 MHz (ss_cold) | extraction |
-| phase_margin, every gain | at least 55 deg | 81.9 deg (phase_margin_x5, ff_hot) | extraction |
-| noise at 1 MHz, every gain | at most 20 nV/rtHz | 15.27 nV/rtHz (noise_x5, ff_hot) | extraction |
-| supply_current, tt | at most 1.5 mA | 0.480 mA (tt) | extraction |
-| trim_range | at least 15 mV | 16.50 mV (ff_hot) | extraction |
-| gain_change, tt | at most 2 us | 0.39 us (tt) | extraction |
-| model_bandwidth, model against transistors | at most 10 % | 5.20 % (ff_hot) | model |
-| model_residual, 300 draws per corner | at most 0.4 mV | 0.149 mV (tt) | model |
+| offset_cal_mismatch, offset after calibration | at most 0.4 mV | 0.177 mV (ss_cold sample 2) | extraction |
+| offset_cal_x5_mismatch, the same read at gain 5 | at most 0.4 mV | 0.195 mV (ss_cold sample 2) | extraction |
+| offset_cal_gain_change, GAIN at 01, 11 and 01 during the search | at most 0.4 mV | 0.123 mV (ff_hot) | extraction |
+| cal_cycles | at most 200 | 132.5 (every corner) | extraction |
+| gain_x5, gain from the IN pin | 13.98 dB +-0.2 | 13.971 to 13.976 dB | extraction |
+| gain_x10, gain from the IN pin | 20 dB +-0.2 | 19.990 to 19.996 dB | extraction |
+| gain_x20, gain from the IN pin | 26.02 dB +-0.2 | 26.007 to 26.015 dB | extraction |
+| gain_x40, gain from the IN pin | 32.04 dB +-0.2 | 32.020 to 32.033 dB | extraction |
+| gain_x5_load to gain_x40_load, into 20 kohm and 2 pF | nominal +-0.2 dB | 0.080 dB below nominal at most (gain 40, ss_cold) | extraction |
+| bandwidth, gain 10 | at least 4 MHz | 5.36 MHz (ss_cold) | extraction |
+| bandwidth_x5 | at least 7 MHz | 9.48 MHz (ss_cold) | extraction |
+| bandwidth_x20 | at least 4 MHz | 6.66 MHz (ss_cold) | extraction |
+| bandwidth_x40 | at least 4 MHz | 5.98 MHz (ss_cold) | extraction |
+| phase_margin, every gain | at least 55 deg | 67.5 deg (phase_margin_x40, ff_hot) | extraction |
+| reset_loop, every tap off and the whole Cc | at least 45 deg | 83.6 deg (ff_hot) | extraction |
+| noise at 1 MHz, every gain | at most 20 nV/rtHz | 13.11 nV/rtHz (noise_x5, ff_hot) | extraction |
+| noise_10k, gain 10, codes 0 and +-63 | at most 25 nV/rtHz | 23.58 nV/rtHz (ff_hot, code +63) | extraction |
+| thd, gain 10, 1 MHz, 1 Vpp, tt | at most -60 dBc | -63.37 dBc | extraction |
+| thd_x5, gain 5, 1 MHz, 1 Vpp, tt | at most -60 dBc | -67.45 dBc | extraction |
+| thd_x40, gain 40, 2 MHz, 1 Vpp, tt | at most -60 dBc | -51.72 dBc, missed and listed in `signoff/pending` | extraction |
+| supply_current, tt | at most 1.5 mA | 1.096 mA | extraction |
+| trim_range | at least 15 mV | 16.58 mV (ff_hot) | extraction |
+| trim_carry, 8 samples per corner | at most 0.5 LSB | 0.327 LSB (ss_cold sample 1) | extraction |
+| handover_mismatch, 8 samples at tt and ss_cold | at most 0.05 LSB | 0.031 LSB (tt sample 5) | extraction |
+| gain_change, tt | at most 2 us | 0.132 us | extraction |
+| drift, 8 samples at tt | at most 5 uV/C | 0.577 uV/C (sample 3) | extraction |
+| model_bandwidth, model against transistors | at most 10 % | 9.21 % (ff_hot) | model |
+| model_residual, 300 draws per corner | at most 0.4 mV | 0.146 mV (ss_cold) | model |
 | logic_bench, logic_reset | 0 | 0 and 0 | logic |
-| flow_setup, flow_hold | at least 0 ns | 39.26 ns and 0.115 ns | logic |
+| flow_setup, flow_hold | at least 0 ns | 39.17 ns and 0.113 ns | logic |
 | flow_route | 0 | 0 | logic |
 
 ### 3.2 Calibrate runs
@@ -110,117 +121,136 @@ the offset after calibration read at gain 10 and again at gain 5.
 
 | Run | Test offset (LSB) | Final code | Offset (mV) | Offset at gain 5 (mV) | Offset before trim (mV) |
 |---|---|---|---|---|---|
-| tt | +31.500 | +32 | 0.1278 | 0.1404 | 0.016 |
-| tt sample 1 | +31.500 | +31 | 0.1073 | 0.1180 | 2.819 |
-| tt sample 2 | +31.625 | +32 | 0.0418 | 0.0458 | 1.320 |
-| tt sample 3 | +31.750 | +32 | 0.1012 | 0.1113 | 1.399 |
-| tt sample 4 | +31.875 | +32 | 0.0862 | 0.0947 | 0.619 |
-| tt sample 5 | +31.000 | +31 | 0.1053 | 0.1156 | 1.575 |
-| tt sample 6 | +31.125 | +31 | 0.0343 | 0.0377 | 0.306 |
-| tt sample 7 | +31.250 | +31 | 0.1203 | 0.1323 | 1.651 |
-| tt sample 8 | +31.375 | +32 | 0.0893 | 0.0981 | 2.842 |
-| ss_cold | -31.500 | -32 | 0.1180 | 0.1295 | 0.043 |
-| ss_cold sample 1 | -31.500 | -32 | 0.0092 | 0.0101 | 2.682 |
-| ss_cold sample 2 | -31.625 | -32 | 0.1236 | 0.1358 | 1.342 |
-| ss_cold sample 3 | -31.750 | -32 | 0.0416 | 0.0458 | 1.446 |
-| ss_cold sample 4 | -31.875 | -32 | 0.1627 | 0.1788 | 0.653 |
-| ss_cold sample 5 | -31.000 | -31 | 0.0199 | 0.0218 | 1.477 |
-| ss_cold sample 6 | -31.125 | -31 | 0.0178 | 0.0195 | 0.239 |
-| ss_cold sample 7 | -31.250 | -31 | 0.0029 | 0.0032 | 1.593 |
-| ss_cold sample 8 | -31.375 | -31 | 0.0448 | 0.0491 | 2.713 |
-| ff_hot | +31.500 | +32 | 0.1287 | 0.1409 | 0.042 |
-| ff_hot sample 1 | +31.500 | +31 | 0.0663 | 0.0737 | 2.994 |
-| ff_hot sample 2 | +31.625 | +32 | 0.0581 | 0.0633 | 1.186 |
-| ff_hot sample 3 | +31.750 | +32 | 0.0433 | 0.0482 | 1.221 |
-| ff_hot sample 4 | +31.875 | +32 | 0.0913 | 0.0996 | 0.466 |
-| ff_hot sample 5 | +31.000 | +31 | 0.0489 | 0.0531 | 1.686 |
-| ff_hot sample 6 | +31.125 | +31 | 0.0469 | 0.0522 | 0.392 |
-| ff_hot sample 7 | +31.250 | +31 | 0.0915 | 0.1013 | 1.662 |
-| ff_hot sample 8 | +31.375 | +32 | 0.0778 | 0.0849 | 2.947 |
+| tt | +31.500 | +32 | 0.1100 | 0.1209 | 0.037 |
+| tt sample 1 | +31.500 | +32 | 0.1332 | 0.1463 | 0.061 |
+| tt sample 2 | +31.625 | +32 | 0.0931 | 0.1024 | 0.079 |
+| tt sample 3 | +31.750 | +32 | 0.0623 | 0.0685 | 0.114 |
+| tt sample 4 | +31.875 | +32 | 0.0501 | 0.0552 | 0.726 |
+| tt sample 5 | +31.000 | +31 | 0.0177 | 0.0195 | 0.260 |
+| tt sample 6 | +31.125 | +31 | 0.0249 | 0.0273 | 1.035 |
+| tt sample 7 | +31.250 | +31 | 0.1087 | 0.1194 | 0.458 |
+| tt sample 8 | +31.375 | +31 | 0.0832 | 0.0915 | 0.765 |
+| ss_cold | -31.500 | -31 | 0.0961 | 0.1056 | 0.070 |
+| ss_cold sample 1 | -31.500 | -32 | 0.1703 | 0.1870 | 0.098 |
+| ss_cold sample 2 | -31.625 | -32 | 0.1770 | 0.1946 | 0.064 |
+| ss_cold sample 3 | -31.750 | -32 | 0.0295 | 0.0323 | 0.034 |
+| ss_cold sample 4 | -31.875 | -31 | 0.1085 | 0.1191 | 0.691 |
+| ss_cold sample 5 | -31.000 | -30 | 0.1305 | 0.1434 | 0.195 |
+| ss_cold sample 6 | -31.125 | -31 | 0.0646 | 0.0710 | 0.969 |
+| ss_cold sample 7 | -31.250 | -31 | 0.0733 | 0.0805 | 0.476 |
+| ss_cold sample 8 | -31.375 | -31 | 0.0240 | 0.0264 | 0.801 |
+| ff_hot | +31.500 | +32 | 0.1233 | 0.1345 | 0.044 |
+| ff_hot sample 1 | +31.500 | +32 | 0.1630 | 0.1782 | 0.044 |
+| ff_hot sample 2 | +31.625 | +32 | 0.1149 | 0.1255 | 0.033 |
+| ff_hot sample 3 | +31.750 | +32 | 0.0046 | 0.0060 | 0.188 |
+| ff_hot sample 4 | +31.875 | +32 | 0.0582 | 0.0630 | 0.726 |
+| ff_hot sample 5 | +31.000 | +31 | 0.0200 | 0.0231 | 0.304 |
+| ff_hot sample 6 | +31.125 | +31 | 0.0356 | 0.0401 | 1.093 |
+| ff_hot sample 7 | +31.250 | +31 | 0.0554 | 0.0619 | 0.496 |
+| ff_hot sample 8 | +31.375 | +31 | 0.0692 | 0.0771 | 0.782 |
 
 ### 3.3 Noise at both ends of the trim range
 
-The noise bench reads the input noise at 1 MHz at codes 0, +63 and -63 at
-gain 10, because at full code every DAC unit feeds the first-stage load. The
-reference branch is scaled so that the units mirror it 63 to 64
-(`doc/notes/dac-reference-noise.md`). The figures of the same CI run are
-given below, in nV/rtHz at the IN pin with the source noiseless.
+The noise bench reads the input noise at gain 10 at codes 0, +63 and -63,
+because at full code every DAC unit feeds the first-stage load. The figures of
+the same CI run are given below, in nV/rtHz at the IN pin with the source
+noiseless, at 1 MHz and at 10 kHz, where the mirror load's flicker noise
+dominates.
 
-| Corner | Code 0 | Code +63 | Code -63 |
-|---|---|---|---|
-| tt | 12.04 | 12.69 | 12.68 |
-| ss_cold | 10.89 | 11.65 | 11.64 |
-| ff_hot | 13.48 | 14.00 | 13.98 |
+| Corner | 1 MHz, code 0 | 1 MHz, +63 | 1 MHz, -63 | 10 kHz, code 0 | 10 kHz, +63 | 10 kHz, -63 |
+|---|---|---|---|---|---|---|
+| tt | 10.38 | 10.93 | 10.91 | 19.67 | 20.60 | 20.61 |
+| ss_cold | 9.49 | 10.12 | 10.11 | 17.40 | 18.64 | 18.65 |
+| ff_hot | 11.59 | 12.06 | 12.01 | 22.91 | 23.58 | 23.58 |
 
 ### 3.4 Extracted core against its schematic
 
 The extracted column below is the same CI run. The schematic column comes
-from `signoff sim signoff/bertrim.toml BENCH --corner CORNER --schematic`,
-run once for ac and loop at each corner on the tree of commit dbe2560, whose
-circuit is the one of that run.
+from `signoff sim signoff/bertrim.toml BENCH --corner CORNER --schematic
+--samples 0`, run once for ac, loop, rstloop and noise at each corner on the
+tree of commit 9f7785d, whose circuit is the one of that run.
 
 | Figure | Corner | Extracted | Schematic | Change |
 |---|---|---|---|---|
-| bandwidth, gain 10 (MHz) | tt | 5.958 | 6.043 | -1.4 % |
-| bandwidth, gain 10 (MHz) | ss_cold | 5.104 | 5.159 | -1.1 % |
-| bandwidth, gain 10 (MHz) | ff_hot | 7.206 | 7.354 | -2.0 % |
-| bandwidth, gain 5 (MHz) | tt | 10.411 | 10.736 | -3.0 % |
-| bandwidth, gain 5 (MHz) | ss_cold | 8.857 | 9.077 | -2.4 % |
-| bandwidth, gain 5 (MHz) | ff_hot | 12.705 | 13.239 | -4.0 % |
-| bandwidth, gain 40 (MHz) | tt | 1.681 | 1.678 | +0.2 % |
-| bandwidth, gain 40 (MHz) | ss_cold | 1.449 | 1.445 | +0.3 % |
-| bandwidth, gain 40 (MHz) | ff_hot | 2.014 | 2.015 | -0.1 % |
-| phase margin, gain 10 (deg) | tt | 84.5 | 83.2 | +1.4 |
-| phase margin, gain 10 (deg) | ss_cold | 85.2 | 83.9 | +1.3 |
-| phase margin, gain 10 (deg) | ff_hot | 83.2 | 81.6 | +1.6 |
-| phase margin, gain 5 (deg) | tt | 84.0 | 81.7 | +2.3 |
-| phase margin, gain 5 (deg) | ss_cold | 85.1 | 83.0 | +2.1 |
-| phase margin, gain 5 (deg) | ff_hot | 81.9 | 79.3 | +2.6 |
+| bandwidth, gain 10 (MHz) | tt | 6.31 | 6.46 | -2.3 % |
+| bandwidth, gain 10 (MHz) | ss_cold | 5.36 | 5.46 | -1.8 % |
+| bandwidth, gain 10 (MHz) | ff_hot | 7.68 | 7.93 | -3.2 % |
+| bandwidth, gain 40 (MHz) | tt | 7.06 | 7.34 | -3.9 % |
+| bandwidth, gain 40 (MHz) | ss_cold | 5.98 | 6.19 | -3.4 % |
+| bandwidth, gain 40 (MHz) | ff_hot | 8.60 | 8.98 | -4.3 % |
+| phase margin, gain 10 (deg) | tt | 82.6 | 81.2 | +1.4 |
+| phase margin, gain 10 (deg) | ss_cold | 84.0 | 82.8 | +1.2 |
+| phase margin, gain 10 (deg) | ff_hot | 80.2 | 78.6 | +1.7 |
+| phase margin, gain 40 (deg) | tt | 69.8 | 68.4 | +1.3 |
+| phase margin, gain 40 (deg) | ss_cold | 71.1 | 70.0 | +1.1 |
+| phase margin, gain 40 (deg) | ff_hot | 67.5 | 65.8 | +1.6 |
+| reset_loop (deg) | tt | 90.1 | 79.1 | +11.0 |
+| reset_loop (deg) | ss_cold | 94.2 | 83.6 | +10.5 |
+| reset_loop (deg) | ff_hot | 83.6 | 71.9 | +11.6 |
+| noise at 1 MHz, gain 10 (nV/rtHz) | tt | 10.93 | 11.99 | -8.8 % |
+| noise at 1 MHz, gain 10 (nV/rtHz) | ss_cold | 10.12 | 11.03 | -8.3 % |
+| noise at 1 MHz, gain 10 (nV/rtHz) | ff_hot | 12.06 | 13.29 | -9.2 % |
+| noise at 10 kHz, gain 10 (nV/rtHz) | tt | 20.61 | 21.25 | -3.0 % |
+| noise at 10 kHz, gain 10 (nV/rtHz) | ss_cold | 18.65 | 19.21 | -2.9 % |
+| noise at 10 kHz, gain 10 (nV/rtHz) | ff_hot | 23.58 | 24.30 | -3.0 % |
+
+The schematic gives XM1 and XM2 as one 200 um finger each, where the layout
+draws 16 fingers of 12.5 um, and the kit's model adds the thermal noise and
+the delay of that single finger's gate resistance. In the schematic noise
+run at tt each of the two gate resistances gives 34 nV/rtHz at OUT at 1 MHz,
+which accounts for the whole difference in noise, and the same schematic
+with XM1 and XM2 given as 16 fingers (`ng=16`) gives a reset_loop margin of
+87.1 degrees against 79.1. The schematic is therefore the pessimistic view
+of both figures.
 
 ### 3.5 Crossed corners
 
-The short benches of every block were run once outside CI at the crossed
-corners by `make crossed` (`crossed/crossed.toml`, SIGNOFF PASS on the tree of
-commit 9047342, whose circuit is the one above), with the extracted core, at
-gain 10. All six run at 3.0 V with dvdd at 1.08 V: ss at -40 C with passives
-bcs, ff at 125 C with passives wcs, and sf and fs at -40 C and 125 C. Every
-row held at every crossed corner. The limits are those of the datasheet, and
-supply current is printed without a limit because the specification sets it
-at typical.
+The short benches of every block were run outside CI at the crossed
+corners by `make crossed` (`crossed/crossed.toml`, SIGNOFF PASS on the tree
+of commit 9f7785d, whose circuit is the one above), with the extracted core,
+at gain 10. All six run at 3.0 V with dvdd at 1.08 V: ss at -40 C with
+passives bcs, ff at 125 C with passives wcs, and sf and fs at -40 C and
+125 C. Every row held at every crossed corner, the trim range among them with
+TRIMA at its higher level (architecture, section 12.2). The limits are those
+of the datasheet, and supply current is printed without a limit because the
+specification sets it at typical. Its highest value, 1.465 mA at sf_hot,
+sits close to the 1.5 mA that applies at tt.
 
 | Row | ss_cold_bcs | ff_hot_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| offset_cal (mV) | 0.129 | 0.105 | 0.057 | 0.007 | 0.105 | 0.018 |
+| offset_cal (mV) | 0.122 | 0.093 | 0.091 | 0.002 | 0.116 | 0.071 |
 | cal_cycles | 132.5 | 132.5 | 132.5 | 132.5 | 132.5 | 132.5 |
-| gain (dB) | 19.977 | 19.969 | 19.977 | 19.969 | 19.976 | 19.968 |
-| bandwidth (MHz) | 8.05 | 4.51 | 6.48 | 5.72 | 6.23 | 5.48 |
-| phase_margin (deg) | 82.7 | 85.3 | 84.3 | 83.8 | 84.6 | 84.0 |
-| reset_loop (deg) | 78.3 | 83.4 | 81.2 | 78.7 | 82.1 | 79.9 |
-| noise (nV/rtHz) | 10.57 | 15.62 | 10.86 | 15.02 | 10.98 | 15.22 |
-| supply_current (mA) | 0.499 | 0.499 | 0.427 | 0.601 | 0.411 | 0.581 |
-| trim_range (mV) | 17.8 | 15.7 | 16.6 | 17.5 | 16.2 | 17.0 |
-| trim_lsb_pos (mV) | 0.286 | 0.253 | 0.266 | 0.282 | 0.260 | 0.274 |
-| trim_lsb_neg (mV) | 0.282 | 0.249 | 0.263 | 0.277 | 0.257 | 0.270 |
-| startup (us) | 1.36 | 1.20 | 1.43 | 1.19 | 1.42 | 1.19 |
+| gain (dB) | 19.996 | 19.989 | 19.995 | 19.976 | 19.995 | 19.985 |
+| bandwidth (MHz) | 8.57 | 4.70 | 6.85 | 5.86 | 6.58 | 5.72 |
+| phase_margin (deg) | 80.7 | 83.5 | 82.8 | 82.0 | 83.1 | 81.9 |
+| reset_loop (deg) | 85.3 | 91.0 | 90.9 | 85.8 | 92.0 | 86.1 |
+| noise (nV/rtHz) | 9.06 | 13.69 | 9.41 | 13.10 | 9.50 | 13.21 |
+| supply_current (mA) | 1.131 | 1.150 | 0.968 | 1.465 | 0.933 | 1.416 |
+| trim_range (mV) | 17.85 | 15.75 | 16.63 | 17.48 | 16.23 | 17.05 |
+| trim_lsb_pos (mV) | 0.286 | 0.253 | 0.266 | 0.286 | 0.259 | 0.275 |
+| trim_lsb_neg (mV) | 0.283 | 0.250 | 0.264 | 0.277 | 0.258 | 0.271 |
+| startup (us) | 1.51 | 1.38 | 1.58 | 1.36 | 1.58 | 1.37 |
 | startup_slow (us) | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias_loop (deg) | 88.3 | 88.9 | 88.5 | 88.7 | 88.5 | 88.7 |
-| handover (LSB) | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0039 |
+| handover (LSB) | 0.0156 | 0.0156 | 0.0156 | 0.0156 | 0.0156 | 0.0156 |
 
 ### 3.6 Common mode
 
 VCM and the source EMF at IN were moved together by 50 mV either side of
 vdd/2 by `make vcm` (`crossed/vcm.toml`, SIGNOFF PASS on the tree of commit
-dbe2560), at tt and ss_cold, with the extracted core. Every row held, and no
-figure moved by more than 1 % from its value at vdd/2.
+9f7785d), at tt and ss_cold, with the extracted core, at gain 10. Every row
+held with the same final codes as at vdd/2. Against the CI run at vdd/2,
+bandwidth, gain and noise moved by less than 0.3 %, and the offset after
+calibration by at most 2 uV.
 
 | Row | tt_vcm_low | tt_vcm_high | ss_cold_vcm_low | ss_cold_vcm_high |
 |---|---|---|---|---|
-| offset_cal (mV) | 0.128 | 0.127 | 0.119 | 0.117 |
+| offset_cal (mV) | 0.112 | 0.108 | 0.096 | 0.097 |
 | cal_cycles | 132.5 | 132.5 | 132.5 | 132.5 |
-| gain (dB) | 19.975 | 19.976 | 19.978 | 19.978 |
-| bandwidth (MHz) | 5.96 | 5.96 | 5.10 | 5.11 |
-| noise (nV/rtHz) | 12.68 | 12.70 | 11.63 | 11.66 |
-| final code | 32 | 32 | -32 | -32 |
+| gain (dB) | 19.995 | 19.995 | 19.996 | 19.996 |
+| bandwidth (MHz) | 6.30 | 6.31 | 5.35 | 5.37 |
+| noise (nV/rtHz) | 10.92 | 10.94 | 10.10 | 10.14 |
+| final code | +32 | +32 | -31 | -31 |
 
 ## 4. Layout of the repository
 
@@ -242,32 +272,41 @@ figure moved by more than 1 % from its value at vdd/2.
 
 The times below were measured on this machine (8 cores), with one thread for
 each ngspice run. The CPU time is the user time of `.ci/run` and every
-command it ran, which `.ci/run` prints at its end. The sum of run times
-adds the wall time of every run of the whole-circuit configuration, planted
-faults included, read from the run folders' file times. Runs that shared the
-machine with eight others take longer than alone, so that sum exceeds the CPU
-time.
+command it ran, which `.ci/run` prints at its end. The per-bench sums add the
+wall time of every run of the whole-circuit configuration, read from the run
+folders' file times. With eight runs at once on eight cores, a run's wall time
+is close to its CPU time.
 
 | Run | Time |
 |---|---|
-| `.ci/run` on a clean clone of commit 96feab8, empty HOME, whole | 1918 s (exit 0) |
-| its `signoff/core.toml`, spec and faults | 8 s and 3 s |
-| its `signoff/bertrim.toml`, spec | 1077 s |
-| its `signoff/bertrim.toml`, faults | 811 s |
-| its CPU time, user and system | 9940 s and 146 s |
-| Sum of the run times of that CI run | 12924 s in 148 runs (calibrate 3501 s, the fault trim_groups_swapped_carry 2380 s, handover 1973 s, the fault array_unit_group3_as_group4 944 s, trim 939 s) |
-| `.ci/run` on a clean clone of commit 463151e, empty HOME, whole | 1653 s (exit 0), spec 1014 s, faults 612 s, CPU 9217 s user and 137 s system, sum of run times 11656 s in 148 runs |
-| `make signoff` on commit c31bb43, whole (both configurations) | 2015 s, CPU 10980 s user |
-| One calibrate run at ss_cold, alone (`signoff sim signoff/bertrim.toml calibrate --corner ss_cold --samples 0`, tree of commit 96feab8) | 120 s |
+| `.ci/run` on a clean clone of commit a3e4664, empty HOME, whole | 2064 s (exit 0) |
+| its `signoff/core.toml` (DRC, LVS, extraction, spec, faults) | 15 s, 3 s, 3 s, 14 s and 6 s |
+| its `signoff/bertrim.toml`, spec | 1457 s |
+| its `signoff/bertrim.toml`, faults | 559 s |
+| its CPU time, user and system | 201 min 12 s (12072 s) and 3 min 36 s |
+| one calibrate run at tt alone after it (`signoff sim signoff/bertrim.toml calibrate --corner tt --samples 0`, extracted core) | 172.4 s user |
+| the same, on the same tree at the start of the next session | 165.8 s user |
 
-The CPU time of CI came down from 296 minutes in the review's run of 1d56d37
-to 166 minutes here, with the gain rows in. Spread evenly over a 2-core machine,
-that is about 85 minutes against CI's limit of 120. Calibrate runs keep
-the default truncation control and KLU (`doc/notes/calibrate-run-time.md`),
-the loop bench no longer carries a second copy of the circuit, the hand-over
-decisions run in one transient, the GAIN change has its own short bench, and
-the fault switch_gates_swapped settles in one calibrate run instead of 24
-trim runs. The CI run of 463151e, whose benches give the same values.csv
-as that of 96feab8 row by row, took 27.6 minutes on 8 cores, within the aim
-of 30, and the run of 96feab8 took 32. The fault trim_groups_swapped_carry, a listed miss, takes 24 trim
-runs of CPU, because a miss stays in.
+The per-bench sums of the spec stage of that run are given below.
+
+| Bench | Runs | Time (s) |
+|---|---|---|
+| calibrate | 27 | 4252 |
+| trim | 27 | 1674 |
+| handover | 19 | 1458 |
+| noise | 3 | 795 |
+| drift | 8 | 636 |
+| model | 3 | 596 |
+| calgain | 3 | 414 |
+| startup | 3 | 336 |
+| ac, loop, rstloop | 9 | 460 |
+| flow, thd, gainstep, logic, idle, biasloop | 8 | 357 |
+
+CI's CPU time is about 70 calibrate runs, twice the aim of 100 minutes of
+architecture section 12.7, and it stays listed in `signoff/pending`
+(ci_cpu_time). More than half of it goes to the 72 mismatch-sample runs that
+the rows require. The cuts that were made and the attempts that gave no
+saving are in `doc/notes/ci-cpu-time.md`. On 8 cores the run takes 34
+minutes of wall time, and spread evenly over a 2-core machine its CPU time
+would take about 103 minutes, within CI's limit of 120 but with little
+margin.

@@ -49,6 +49,38 @@ and they take more than half of the time.
   place of a reset (62 s against 63 s at tt) and without the gmin-stepping
   start (67 s), and neither was kept.
 
+## Operating points
+
+Every bench without the logic (trim, noise, ac, loop, rstloop, drift, the
+model's block runs) spends most of its time in operating points, and each one
+takes about 700 Newton iterations of dynamic gmin stepping. A profile of one
+calibrate run at tt (extracted core) gave 143 s of analysis, 121 s of it in
+loading the devices, for 23669 iterations over 7556 time points, so the cost
+of a run is the evaluation of the 520 transistors, 330 of them in the core as
+extracted, finger by finger. The trim bench at tt on the schematic core (38 s)
+was used to try the following, each with the same figures as the bench's own
+or none at all:
+
+| Attempt | Result |
+|---|---|
+| direct Newton first, with a nodeset on the comparator's SR latch | fails in 100 iterations at every code, then gmin stepping, 54 s |
+| direct Newton with 500 iterations allowed | fails, then gmin stepping, 79 s |
+| gmin stepping with a factor of 100 or 1000 per step | 5450 and 7975 iterations against 4863 |
+| source stepping alone | fails at the first code |
+| the codes as one dc sweep of an index, through behavioural trim pins | the first point fails after 5 minutes |
+| the codes as steps of one transient, 1 us each | 33 s against 38 s, offsets equal to the 1 uV printed |
+
+None was kept, because none saves more than a few percent of a bench that is
+itself a seventh of CI.
+
+## Clock of the calibration runs
+
+Half of a calibrate run's time points followed the corners of the clock's
+pulse source. A digital clock took a calibrate run at tt from 143 s to 93 s
+of analysis, but lost the time step in two of 18 sample runs, and in the
+model's draws it turned one decision at ss_cold, so no bench took it
+(calibrate-digital-clock.md).
+
 ## What is left
 
 The circuit of section 12 costs more per run than the built gain mode: the
@@ -56,6 +88,9 @@ core has 328 devices against 285 (the output stage's 40 fingers, the switched
 capacitor's switches and the cascode bias). On the day of this run the
 machine was also slow: the built gain mode's calibrate deck took 188 s alone
 at tt at the start of the session, against 120 s at ss_cold in the README's
-earlier record. 201 minutes is about twice the aim, and the cuts left need
-fewer mismatch runs, which the rows fix, so the CPU time stays listed in
-signoff/pending.
+earlier record. 201 minutes is about twice the aim. Three rounds of attempts
+are recorded above (the cuts, the relative tolerance per bench, and the
+operating points), and the cuts left need fewer mismatch runs, which the rows
+fix, or fewer devices in the extracted core, so the CPU time stays listed in
+signoff/pending. Spread evenly over two cores it would take about 103 minutes
+of the 120 that CI allows.

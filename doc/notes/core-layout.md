@@ -20,7 +20,7 @@ The op-amp blocks are placed as the table below gives, from the bottom up, and t
 | Second stage | XM7 405/1, XM7C 405/0.5, XM6 24/1, XMH1 2/2 | XM7 as 20 fingers of 20.25 um with XMH1 beside it, XM7C as 20 fingers of 20.25 um over XM7 in the same VDD well with its gate strap on PC7, O7 joined by three Metal3 links, XM6 as 2 fingers of 12 um at the left of XM7C |
 | Switch band | XHA, XHB1, XHB2 0.3/20, XMH2 0.32/6, XSA 10/0.45, XSB1 and XSB2 20/0.45 | The hold switches in three rows with NH along their left ends, XMH2 beside them, XSA as 2 fingers of 5 um, and XSB1 and XSB2 as one row of 8 fingers of 5 um that share NBM in the middle strip |
 | Compensation | XRZ rppd 1/8, XCF1 to XCB3 cap_cmim 13.4 by 13.4 | Resistor at the top of the TRIMA spine, its upper contact on the NZ line. Six units and two dummy strips in one column on a Metal5 plane at OUT |
-| Cascode bias | XMC1 0.5/3, XMC2 0.32/6, XCP7 cap_cmim 26 by 26 | XMC2 in a row above the switch band, in line with XMH2, and XMC1 beside it in its own well with a tap. XCP7 on top of the capacitor column, its top plate on PC7 and its Metal5 plate on VDD |
+| Cascode bias | XMC1 2.5/3, XMC2 1.6/6, XCP7 cap_cmim 26 by 26 | XMC2 in a row above the switch band, in line with XMH2, and XMC1 beside it in its own well with a tap. XCP7 on top of the capacitor column, its top plate on PC7 and its Metal5 plate on VDD |
 | Trim DAC | 63 units, half cell, 16 switches | 10 by 10 places of 5 by 9 um, a tap in every place, switches in one row below |
 
 The second stage's 0.9 mA has its own drops, VSS from XM6 at the left of the op-amp and VDD from XM7 in the gap before the capacitor column. Each is 4 um of Metal3 with 4 um of Metal4 in parallel from just above the channel to its top. At 88 mohm/sq per layer they measure 1.1 and 0.8 ohm, under 1 mV each. XM7's sources are gathered on a Metal2 line 2 um wide, which adds about 0.8 mV at the finger farthest from the drop, and the 2 um channel lines add 1.1 ohm from the VDD drop to the right end. OUT leaves XM7C for the capacitor column on a Metal5 line at XM6's mid-height, which passes between the Metal5 via pads at the mid-heights of the two NZ units. The mirror takes VSS on its own drop from the middle of its source bar, so the second stage's current never flows in it. The four gate lines of the Cc switches rise on Metal3 beside the VDD drop, and NZ, NA and NB reach the capacitor column on Metal4 lines next to them.
