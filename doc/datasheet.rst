@@ -1788,9 +1788,10 @@ cascode on its own bias.
 
 CI's CPU time must stay under 100 minutes on the machine that measures it
 (architecture, section 12.7). The CI run of a3e4664 took 2064 s on 8 cores,
-201 min 12 s of user time and 3 min 36 s of system time. One calibrate run at
-tt alone on the same machine took 172 s of user time, so CI costs about 70 of
-them. More than half of the time goes to the 72 mismatch-sample runs that the
+201 min 12 s of user time and 3 min 36 s of system time, and the run of
+8f6936b, with the same circuit and benches and the same figures, took 2228 s
+and 218 min 13 s of user time. One calibrate run at tt alone on the same
+machine took 163 to 172 s of user time, so CI costs 70 to 80 of them. More than half of the time goes to the 72 mismatch-sample runs that the
 rows require, and a run's cost is the evaluation of the extracted core's 330
 transistors. ``doc/notes/ci-cpu-time.md`` lists where the time goes, the cuts
 made and three rounds of attempts, and the CPU time stays listed.

@@ -279,34 +279,37 @@ is close to its CPU time.
 
 | Run | Time |
 |---|---|
-| `.ci/run` on a clean clone of commit a3e4664, empty HOME, whole | 2064 s (exit 0) |
-| its `signoff/core.toml` (DRC, LVS, extraction, spec, faults) | 15 s, 3 s, 3 s, 14 s and 6 s |
-| its `signoff/bertrim.toml`, spec | 1457 s |
-| its `signoff/bertrim.toml`, faults | 559 s |
-| its CPU time, user and system | 201 min 12 s (12072 s) and 3 min 36 s |
-| one calibrate run at tt alone after it (`signoff sim signoff/bertrim.toml calibrate --corner tt --samples 0`, extracted core) | 172.4 s user |
-| the same, on the same tree at the start of the next session | 165.8 s user |
+| `.ci/run` on a clean clone of commit 8f6936b, empty HOME, whole | 2228 s (exit 0) |
+| its `signoff/core.toml` (DRC, LVS, extraction, spec, faults) | 15 s, 3 s, 3 s, 15 s and 5 s |
+| its `signoff/bertrim.toml`, spec | 1589 s |
+| its `signoff/bertrim.toml`, faults | 585 s |
+| its CPU time, user and system | 218 min 13 s (13093 s) and 3 min 44 s |
+| one calibrate run at tt alone after it (`signoff sim signoff/bertrim.toml calibrate --corner tt --samples 0`, extracted core) | 162.8 s user |
+| `.ci/run` on a clean clone of commit a3e4664, the same circuit and benches | 2064 s (exit 0), spec 1457 s, faults 559 s, CPU 201 min 12 s user and 3 min 36 s system |
+| one calibrate run at tt alone after that run | 172.4 s user |
 
-The per-bench sums of the spec stage of that run are given below.
+Both runs gave the same figure for every one of the 239 row values. The
+per-bench sums of the spec stage of the run of 8f6936b are given below.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| calibrate | 27 | 4252 |
-| trim | 27 | 1674 |
-| handover | 19 | 1458 |
-| noise | 3 | 795 |
-| drift | 8 | 636 |
-| model | 3 | 596 |
-| calgain | 3 | 414 |
-| startup | 3 | 336 |
-| ac, loop, rstloop | 9 | 460 |
-| flow, thd, gainstep, logic, idle, biasloop | 8 | 357 |
+| calibrate | 27 | 4862 |
+| trim | 27 | 1765 |
+| handover | 19 | 1619 |
+| noise | 3 | 807 |
+| drift | 8 | 693 |
+| model | 3 | 626 |
+| calgain | 3 | 478 |
+| startup | 3 | 358 |
+| ac, loop, rstloop | 9 | 414 |
+| flow, thd, gainstep, logic, idle, biasloop | 8 | 381 |
 
-CI's CPU time is about 70 calibrate runs, twice the aim of 100 minutes of
+CI's CPU time is about 80 calibrate runs, twice the aim of 100 minutes of
 architecture section 12.7, and it stays listed in `signoff/pending`
 (ci_cpu_time). More than half of it goes to the 72 mismatch-sample runs that
-the rows require. The cuts that were made and the attempts that gave no
-saving are in `doc/notes/ci-cpu-time.md`. On 8 cores the run takes 34
-minutes of wall time, and spread evenly over a 2-core machine its CPU time
-would take about 103 minutes, within CI's limit of 120 but with little
-margin.
+the rows require, and a run's cost is the evaluation of the extracted core's
+transistors. The cuts that were made and the attempts that gave no saving are
+in `doc/notes/ci-cpu-time.md`. On 8 cores the run takes about 37 minutes of
+wall time. Spread evenly over a 2-core machine as fast as this one, its CPU
+time would take about 111 minutes, within CI's limit of 120 but with little
+margin, and a slower machine would not finish.

@@ -92,5 +92,8 @@ earlier record. 201 minutes is about twice the aim. Three rounds of attempts
 are recorded above (the cuts, the relative tolerance per bench, and the
 operating points), and the cuts left need fewer mismatch runs, which the rows
 fix, or fewer devices in the extracted core, so the CPU time stays listed in
-signoff/pending. Spread evenly over two cores it would take about 103 minutes
-of the 120 that CI allows.
+signoff/pending. The CI run of 8f6936b, with the same circuit, benches and
+figures, took 218 min 13 s of user time in 2228 s, and one calibrate run at
+tt alone 162.8 s after it, so the machine's speed moves the total by about
+8 %. Spread evenly over two cores as fast as this one, 218 minutes would take
+about 111 of the 120 that CI allows.
