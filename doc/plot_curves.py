@@ -65,8 +65,9 @@ def rerun(deck, name, control):
     # the kit's device models load from the .spiceinit that signoff wrote
     environment = dict(os.environ, PDK="ihp-sg13g2",
                        SPICE_USERINIT_DIR=os.path.abspath(os.path.join(folder, "..", "..", "..", "spice")))
+    # without stdbuf a message on stderr can land inside a printed line
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", plot_deck], cwd=folder, env=environment,
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", plot_deck], cwd=folder, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise PlotError(f"ngspice failed on {plot_deck}, see {log}")
@@ -231,8 +232,11 @@ end
         for line in handle:
             match = re.match(r"point\s+(\S+)\s+(\S+)", line)
             if match:
-                codes.append(int(round(float(match.group(1)))))
-                offsets.append(float(match.group(2)))
+                try:
+                    codes.append(int(round(float(match.group(1)))))
+                    offsets.append(float(match.group(2)))
+                except ValueError:
+                    raise PlotError(f"unreadable trim point '{line.strip()}', see {log}") from None
     if codes != list(range(-63, 64)):
         raise PlotError(f"trim sweep incomplete, see {log}")
     zero = offsets[codes.index(0)]
