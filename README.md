@@ -168,7 +168,8 @@ dominates.
 The extracted column below is the same CI run. The schematic column comes
 from `signoff sim signoff/bertrim.toml BENCH --corner CORNER --schematic
 --samples 0`, run once for ac, loop, rstloop and noise at each corner on the
-tree of commit 9f7785d, whose circuit is the one of that run.
+trees of commits 386ca32 to 9f7785d (documents only between them), whose circuit
+is the one of that run.
 
 | Figure | Corner | Extracted | Schematic | Change |
 |---|---|---|---|---|
